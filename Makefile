@@ -1,0 +1,49 @@
+# slical build and checks
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+DRC := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
+LVS := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
+BUILD := build
+
+.PHONY: all test signoff unit-check
+
+all: build
+
+test:
+	python3 -m pytest -q tests
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
+
+# Unit capacitor and tile through the kit's DRC and LVS
+unit-check:
+	rm -rf $(BUILD)/unit && mkdir -p $(BUILD)/unit
+	cd $(BUILD)/unit && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/unit_tile.tcl > magic.log 2>&1
+	for cell in cmim_unit cmim_tile; do \
+	  $(DRC) --path=$(BUILD)/unit/$$cell.gds --topcell=$$cell --run_dir=$(BUILD)/unit/drc_$$cell --no_density > $(BUILD)/unit/drc_$$cell.log 2>&1 || exit 1; \
+	  grep -q "No DRC violations" $(BUILD)/unit/drc_$$cell.log || { echo "$$cell: DRC errors"; exit 1; }; \
+	  $(LVS) --layout=$(BUILD)/unit/$$cell.gds --netlist=layout/$$cell.cdl --topcell=$$cell --run_dir=$(BUILD)/unit/lvs_$$cell > $(BUILD)/unit/lvs_$$cell.log 2>&1 || exit 1; \
+	  grep -q "Netlists match" $(BUILD)/unit/lvs_$$cell.log || { echo "$$cell: LVS mismatch"; exit 1; }; \
+	  echo "$$cell: DRC clean, LVS match"; \
+	done
+
+# Sequencer for d_cosim, and its self-checking bench
+RTL := rtl/sequencer.sv
+IVERILOG := iverilog -g2012
+
+.PHONY: rtl logic-bench build
+
+rtl: $(BUILD)/rtl/sequencer_cosim.vvp
+
+$(BUILD)/rtl/sequencer_cosim.vvp: $(RTL) rtl/sequencer_cosim.sv
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -o $@ $^
+
+$(BUILD)/rtl/tb_sequencer.vvp: $(RTL) tests/rtl/tb_sequencer.sv
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -o $@ $^
+
+logic-bench: $(BUILD)/rtl/tb_sequencer.vvp
+	vvp -n $<
+
+build: rtl

@@ -1,0 +1,133 @@
+"""Run the converter deck at one corner and print its figures.
+
+Under signoff the corner's header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+and the run folder is $SIGNOFF_DIR. Run by hand (python3 -m slical.converter) it builds a typical
+corner itself in build/converter.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from slical import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "converter.sp"
+LEAF_CELLS = ("bootstrap", "cdac", "caldac", "comparator")
+VVP = ROOT / "build" / "rtl" / "sequencer_cosim.vvp"
+NGSPICE_ERRORS = re.compile(r"(?mi)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                            r"unable to open|no such command|^Too (few|many) parameters")
+
+
+def typical_header():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    sections = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"}
+    lines = [f".lib {kit}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [".option seed=1 reltol=1e-4 method=gear", ".temp 27", ".param vdd=1.2", ".param vref=1.0"]
+    return "\n".join(lines) + "\n"
+
+
+def spice_init(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck_parameters(text):
+    """The deck's plain numeric .param values."""
+    found = {}
+    for name, value in re.findall(r"(?mi)^\.param\s+(\w+)\s*=\s*([-+\d.eE]+)(?:\s|$)", text):
+        found[name.lower()] = float(value)
+    return found
+
+
+def schedule(parameters):
+    """The six differential inputs and the times at which the deck applies each, in ns."""
+    try:
+        count = int(parameters["inputs"])
+        start, period = parameters["tin0"] * 1e9, parameters["tconv"] * 1e9
+        levels = [parameters[f"vd{n}"] for n in range(1, count + 1)]
+    except KeyError as missing:
+        raise measure.MeasureError(f"the deck defines no parameter {missing}") from None
+    return [(start + n * period, level) for n, level in enumerate(levels)]
+
+
+def prepare(folder, header, cells):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(cells + "\n" + (ROOT / "spice" / "slical.spice").read_text())
+    shutil.copy(DECK, folder / "converter.sp")
+    if not VVP.exists():
+        raise measure.MeasureError(f"{VVP.relative_to(ROOT)} is missing: run make rtl first")
+    link = folder / "sequencer_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(VVP)
+    (folder / "sequencer.log").unlink(missing_ok=True)
+
+
+def simulate(folder, environment):
+    done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = done.stdout
+    (folder / "converter.log").write_text(text)
+    bad = NGSPICE_ERRORS.search(text)
+    if done.returncode != 0 or bad:
+        reason = bad[0].strip() if bad else f"exit code {done.returncode}"
+        raise measure.MeasureError(f"ngspice failed ({reason}); see {folder / 'converter.log'}")
+    if "Transient op" in text:
+        raise measure.MeasureError("the operating point converged only through ngspice's transient fallback")
+    return text
+
+
+def figures(folder, log_text, deck_text):
+    events = measure.parse_sequencer_log((folder / "sequencer.log").read_text())
+    inputs = schedule(deck_parameters(deck_text))
+    pairs = measure.pair_codes(events["samples"], events["codes"], inputs, len(inputs))
+    measures = measure.ngspice_measures(log_text)
+    result = {
+        "cal_cycles": events["cal_cycles"],
+        "dc_error_lsb": measure.dc_error([volts for volts, _ in pairs], [code for _, code in pairs]),
+        "idda_ua": measure.mean_current_ua(measures, "idda_avg"),
+        "iref_ua": measure.mean_current_ua(measures, "iref_avg"),
+    }
+    result |= {f"term{bit}": events["terms"][bit] for bit in measure.TERM_BITS}
+    return result, pairs
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    arguments.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/converter)")
+    options = arguments.parse_args(argv)
+
+    environment = dict(os.environ)
+    if "SIGNOFF_HEADER" in environment:
+        header = Path(environment["SIGNOFF_HEADER"]).read_text()
+        cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
+        folder = Path(options.folder or environment["SIGNOFF_DIR"]) / "converter"
+    else:
+        header = typical_header()
+        cells = "\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in LEAF_CELLS)
+        folder = Path(options.folder or ROOT / "build" / "converter")
+    try:
+        prepare(folder, header, cells)
+        if "SPICE_USERINIT_DIR" not in environment:
+            spice_init(folder)
+        log_text = simulate(folder, environment)
+        result, pairs = figures(folder, log_text, DECK.read_text())
+    except (measure.MeasureError, OSError) as error:
+        print(f"converter: {error}", file=sys.stderr)
+        return 1
+    for volts, code in pairs:
+        print(f"input {volts:+.3f} V gives code {code}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+"""Converter figures from a converter run: the sequencer's event log and ngspice's measures."""
+
+import math
+import re
+
+import numpy as np
+
+CODES_PER_VOLT = 512.0      # 1024 codes over +/-1 V differential
+MID_CODE = 511.5            # ideal code transition at 0 V sits between 511 and 512
+SLOPE_TOLERANCE = 0.02
+OFFSET_LIMIT_LSB = 12.0     # calibration searches stay in range up to this offset
+TERM_BITS = (9, 8, 7, 6, 5)
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def parse_sequencer_log(text):
+    """Calibration length, terms, sampling instants and codes from sequencer.log."""
+    patterns = {
+        "cal_done": re.compile(r"cal_done cycles=(\d+)"),
+        "term": re.compile(r"term bit=(\d) value=(-?\d+)"),
+        "sample": re.compile(r"sample time_ns=([-+\d.eE]+)"),
+        "code": re.compile(r"code time_ns=([-+\d.eE]+) value=(\d+)"),
+    }
+    result = {"cal_cycles": None, "terms": {}, "samples": [], "codes": []}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line:
+            continue
+        kind = line.split(" ", 1)[0]
+        match = patterns[kind].fullmatch(line) if kind in patterns else None
+        if not match:
+            raise MeasureError(f"sequencer.log line {number} is not understood: {line!r}")
+        if kind == "cal_done":
+            if result["cal_cycles"] is not None:
+                raise MeasureError("sequencer.log reports calibration done twice")
+            result["cal_cycles"] = int(match[1])
+        elif kind == "term":
+            result["terms"][int(match[1])] = int(match[2])
+        elif kind == "sample":
+            result["samples"].append(float(match[1]))
+        else:
+            code = int(match[2])
+            if code > 1023:
+                raise MeasureError(f"code {code} is out of range")
+            result["codes"].append((float(match[1]), code))
+    if result["cal_cycles"] is None:
+        raise MeasureError("sequencer.log has no cal_done line: calibration never finished")
+    missing = [bit for bit in TERM_BITS if bit not in result["terms"]]
+    if missing:
+        raise MeasureError(f"sequencer.log has no term for bits {missing}")
+    return result
+
+
+def input_at(schedule, time_ns):
+    """The differential input that a PWL-held schedule [(start_ns, volts), ...] applies at a time."""
+    value = None
+    for start, volts in schedule:
+        if start <= time_ns:
+            value = volts
+    if value is None:
+        raise MeasureError(f"no input is applied at {time_ns} ns")
+    return value
+
+
+def pair_codes(samples, codes, schedule, count):
+    """Each of the first `count` conversions after calibration: (input volts, code).
+
+    A code belongs to the last sampling instant before it. The input is read at that instant.
+    """
+    pairs = []
+    for time_ns, code in codes:
+        earlier = [sample for sample in samples if sample < time_ns]
+        if not earlier:
+            raise MeasureError(f"code at {time_ns} ns has no sampling instant before it")
+        pairs.append((input_at(schedule, earlier[-1]), code))
+    if len(pairs) < count:
+        raise MeasureError(f"only {len(pairs)} codes after calibration, {count} needed")
+    return pairs[:count]
+
+
+def dc_error(volts, codes):
+    """Largest distance in LSB of the codes from their least-squares line.
+
+    The fit must have the converter's own gain and a small offset; a converter that ignores
+    its input, inverts it or halves it fails here rather than scoring a small error.
+    """
+    volts = np.asarray(volts, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if volts.shape != codes.shape or volts.size < 3:
+        raise MeasureError("dc_error needs at least three inputs, each with one code")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(codes))):
+        raise MeasureError("dc_error got a value that is not a number")
+    if np.ptp(volts) == 0:
+        raise MeasureError("dc_error needs inputs that differ")
+    slope, intercept = np.polyfit(volts, codes, 1)
+    if abs(slope / CODES_PER_VOLT - 1) > SLOPE_TOLERANCE:
+        raise MeasureError(f"gain is {slope:.1f} codes per volt, not {CODES_PER_VOLT:g} within "
+                           f"{SLOPE_TOLERANCE:.0%}: the codes do not follow the input")
+    offset = intercept - MID_CODE
+    if abs(offset) > OFFSET_LIMIT_LSB:
+        raise MeasureError(f"offset is {offset:+.1f} LSB, beyond {OFFSET_LIMIT_LSB:g} LSB")
+    return float(np.max(np.abs(codes - (slope * volts + intercept))))
+
+
+def ngspice_measures(text):
+    """name -> value of the lines 'name = number' that ngspice's .meas prints."""
+    found = {}
+    for match in re.finditer(r"(?m)^(\w+)\s+=\s+([-+\d.eE]+)(\s|$)", text):
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"measure {match[1]} is not a number: {match[2]}") from None
+    for name in re.findall(r"(?mi)^\s*meas\w*\s+\w+\s+(\w+).*failed!", text):
+        found[name.lower()] = math.nan
+    return found
+
+
+def mean_current_ua(measures, name):
+    """A supply's mean current in uA from an ngspice average of its source's branch current."""
+    if name not in measures:
+        raise MeasureError(f"the run printed no {name}")
+    value = measures[name]
+    if not math.isfinite(value):
+        raise MeasureError(f"the measure {name} failed")
+    # A source's branch current is negative when it delivers current.
+    return -value * 1e6

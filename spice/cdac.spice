@@ -1,0 +1,124 @@
+* cdac: one side of the binary cap_cmim array with its switches and drivers
+
+* unit capacitor, top plate first
+.subckt cdac_c1 top bot
+xc top bot cap_cmim w=1.2u l=1.2u
+.ends cdac_c1
+
+* binary tree, one unit at each leaf
+.subckt cdac_c2 top bot
+xa top bot cdac_c1
+xb top bot cdac_c1
+.ends cdac_c2
+.subckt cdac_c4 top bot
+xa top bot cdac_c2
+xb top bot cdac_c2
+.ends cdac_c4
+.subckt cdac_c8 top bot
+xa top bot cdac_c4
+xb top bot cdac_c4
+.ends cdac_c8
+.subckt cdac_c16 top bot
+xa top bot cdac_c8
+xb top bot cdac_c8
+.ends cdac_c16
+.subckt cdac_c32 top bot
+xa top bot cdac_c16
+xb top bot cdac_c16
+.ends cdac_c32
+.subckt cdac_c64 top bot
+xa top bot cdac_c32
+xb top bot cdac_c32
+.ends cdac_c64
+.subckt cdac_c128 top bot
+xa top bot cdac_c64
+xb top bot cdac_c64
+.ends cdac_c128
+.subckt cdac_c256 top bot
+xa top bot cdac_c128
+xb top bot cdac_c128
+.ends cdac_c256
+.subckt cdac_c512 top bot
+xa top bot cdac_c256
+xb top bot cdac_c256
+.ends cdac_c512
+
+* control inverter, minimum size unless told
+.subckt cdac_inv vdda vssa in out wp=0.6u wn=0.3u
+xp out in vdda vdda sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xn out in vssa vssa sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends cdac_inv
+
+* plate driver: inverter between vrefp and vrefn, each half behind an enable device
+* en high and enb low turn it on; both enables are off while sampling
+.subckt cdac_drv vrefp vrefn vdda vssa bn en enb plate wp=0.6u wn=0.3u
+xp1 plate bn mp vdda sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xp2 mp enb vrefp vdda sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xn1 plate bn mn vssa sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+xn2 mn en vrefn vssa sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends cdac_drv
+
+* one switched plate: input inverter, driver, sampling switch, plate wiring
+.subckt cdac_bit vdda vssa vrefp vrefn vin vg en enb b plate wp=0.6u wn=0.3u ws=0.3u cw=1f
+xi vdda vssa b bn cdac_inv
+xd vrefp vrefn vdda vssa bn en enb plate cdac_drv wp={wp} wn={wn}
+xs plate vg vin vssa sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
+xw plate vssa cparasitic c={cw}
+.ends cdac_bit
+
+.subckt cdac vdda vssa vrefp vrefn vcmt vin vg rst smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt bs cal top
+
+* array
+xa9 top p9 cdac_c512
+xa8 top p8 cdac_c256
+xa7 top p7 cdac_c128
+xa6 top p6 cdac_c64
+xa5 top p5 cdac_c32
+xa4 top p4 cdac_c16
+xa3 top p3 cdac_c8
+xa2 top p2 cdac_c4
+xa1 top p1 cdac_c2
+xa0 top p0 cdac_c1
+xat top pt cdac_c1
+xac top cal cdac_c1
+xas top ps cdac_c16
+
+* driver enables: two inverters after the input so that the drivers turn on a little after
+* the bootstrapped switches turn off
+xis1 vdda vssa smp smpn cdac_inv
+xis2 vdda vssa smpn enb cdac_inv wp=4u wn=2u
+xis3 vdda vssa enb en cdac_inv wp=2u wn=1u
+xwe1 enb vssa cparasitic c=10f
+xwe2 en vssa cparasitic c=10f
+
+* switched plates
+* drivers settle the MSB step to 0.25 LSB in 8 ns at ss_hot; width halves with the bit
+* down to minimum size; sampling switch widths follow the bootstrap's load table
+xb9 vdda vssa vrefp vrefn vin vg en enb b9 p9 cdac_bit wp=12u wn=4u ws=2u cw=60f
+xb8 vdda vssa vrefp vrefn vin vg en enb b8 p8 cdac_bit wp=6u wn=2u ws=1u cw=30f
+xb7 vdda vssa vrefp vrefn vin vg en enb b7 p7 cdac_bit wp=3u wn=1u ws=0.5u cw=15f
+xb6 vdda vssa vrefp vrefn vin vg en enb b6 p6 cdac_bit wp=1.5u wn=0.5u ws=0.3u cw=8f
+xb5 vdda vssa vrefp vrefn vin vg en enb b5 p5 cdac_bit wp=0.8u wn=0.3u ws=0.3u cw=4f
+xb4 vdda vssa vrefp vrefn vin vg en enb b4 p4 cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=2f
+xb3 vdda vssa vrefp vrefn vin vg en enb b3 p3 cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
+xb2 vdda vssa vrefp vrefn vin vg en enb b2 p2 cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
+xb1 vdda vssa vrefp vrefn vin vg en enb b1 p1 cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
+xb0 vdda vssa vrefp vrefn vin vg en enb b0 p0 cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
+xbt vdda vssa vrefp vrefn vin vg en enb bt pt cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
+
+* shift capacitor: never sampled, so its driver is always enabled
+xibs vdda vssa bs bsn cdac_inv
+xdbs vrefp vrefn vdda vssa bsn vdda vssa ps cdac_drv wp=0.8u wn=0.3u
+xwbs ps vssa cparasitic c=4f
+
+* top-plate reset to vcmt
+* about 1 kOhm at ss_cold with 0.68 V of gate drive; L = 0.2 um trims the leakage at ff_hot
+* when the top plate dips below ground at full scale
+xir1 vdda vssa rst rstn cdac_inv
+xir2 vdda vssa rstn rstg cdac_inv
+xr top rstg vcmt vssa sg13_lv_nmos w=3u l=0.2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* top-plate wiring and the comparator's input
+xwt top vssa cparasitic c=40f
+
+.ends cdac

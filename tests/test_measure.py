@@ -1,0 +1,110 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from slical import measure
+
+CASES = Path(__file__).parent / "cases"
+VOLTS = [-0.6, -0.2, 0.2, 0.6]
+
+
+def ideal(volts):
+    return [measure.MID_CODE + measure.CODES_PER_VOLT * v for v in volts]
+
+
+# residuals [+a, -a, -a, +a] are orthogonal to the fit, so the error is exactly a
+@pytest.mark.parametrize("size", [1.0, 2.0])
+def test_dc_error_known_answer(size):
+    codes = np.array(ideal(VOLTS)) + size * np.array([1, -1, -1, 1])
+    assert measure.dc_error(VOLTS, codes) == pytest.approx(size, abs=1e-9)
+
+
+def test_dc_error_ideal_is_zero():
+    assert measure.dc_error(VOLTS, ideal(VOLTS)) == pytest.approx(0, abs=1e-9)
+
+
+def test_dc_error_worst_in_either_order():
+    volts = [-0.83, -0.52, -0.17, 0.22, 0.55, 0.88]
+    first = np.array(ideal(volts))
+    first[0] += 3
+    last = np.array(ideal(volts))
+    last[-1] += 3
+    one, other = measure.dc_error(volts, first), measure.dc_error(volts, last)
+    assert one > 1 and other > 1
+    assert measure.dc_error(volts[::-1], first[::-1]) == pytest.approx(one)
+
+
+@pytest.mark.parametrize("codes", [
+    [512, 512, 512, 512],                       # input ignored
+    ideal([-v for v in VOLTS]),                  # inverted
+    [511.5 + 256 * v for v in VOLTS],            # half gain
+    [511.5 + 1024 * v for v in VOLTS],           # double gain
+])
+def test_dc_error_refuses_wrong_gain(codes):
+    with pytest.raises(measure.MeasureError, match="codes per volt"):
+        measure.dc_error(VOLTS, codes)
+
+
+def test_dc_error_refuses_large_offset():
+    with pytest.raises(measure.MeasureError, match="offset"):
+        measure.dc_error(VOLTS, [code + 20 for code in ideal(VOLTS)])
+    assert measure.dc_error(VOLTS, [code - 10 for code in ideal(VOLTS)]) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("volts, codes", [
+    (VOLTS, ideal(VOLTS)[:3]),
+    (VOLTS, [math.nan] + ideal(VOLTS)[1:]),
+    ([0.1, 0.1, 0.1], [563, 563, 563]),
+    ([], []),
+])
+def test_dc_error_refuses_garbled_input(volts, codes):
+    with pytest.raises(measure.MeasureError):
+        measure.dc_error(volts, codes)
+
+
+def test_parse_log():
+    events = measure.parse_sequencer_log((CASES / "sequencer_good.log").read_text())
+    assert events["cal_cycles"] == 77
+    assert events["terms"] == {9: 16, 8: -3, 7: 0, 6: 2, 5: -1}
+    assert events["samples"] == [1700.0, 1950.0]
+    assert events["codes"] == [(1950.0, 87), (2200.0, 246)]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("sequencer_garbled.log", "not understood"),
+    ("sequencer_unfinished.log", "never finished"),
+])
+def test_parse_log_refuses(name, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.parse_sequencer_log((CASES / name).read_text())
+
+
+def test_parse_log_refuses_missing_term():
+    text = (CASES / "sequencer_good.log").read_text().replace("term bit=5 value=-1\n", "")
+    with pytest.raises(measure.MeasureError, match="no term"):
+        measure.parse_sequencer_log(text)
+
+
+def test_pair_codes_takes_input_at_sampling_instant():
+    schedule = [(1000.0, -0.5), (1800.0, 0.25)]
+    pairs = measure.pair_codes([1700.0, 1950.0], [(1950.0, 87), (2200.0, 640)], schedule, 2)
+    assert pairs == [(-0.5, 87), (0.25, 640)]
+
+
+def test_pair_codes_refuses_too_few():
+    with pytest.raises(measure.MeasureError, match="only 1"):
+        measure.pair_codes([1700.0], [(1950.0, 87)], [(0.0, 0.1)], 6)
+    with pytest.raises(measure.MeasureError, match="no input"):
+        measure.input_at([(100.0, 0.1)], 50.0)
+
+
+def test_supply_current_sign_and_scale():
+    measures = measure.ngspice_measures((CASES / "converter_measures.log").read_text())
+    assert measure.mean_current_ua(measures, "idda_avg") == pytest.approx(245.0)
+    assert measure.mean_current_ua(measures, "iref_avg") == pytest.approx(61.0)
+    with pytest.raises(measure.MeasureError, match="no idda"):
+        measure.mean_current_ua({}, "idda_avg")
+    with pytest.raises(measure.MeasureError, match="failed"):
+        measure.mean_current_ua(measure.ngspice_measures("meas tran idda_avg avg i(vdda) failed!\n"), "idda_avg")
