@@ -1,10 +1,8 @@
-// slical sequencer: calibration at reset, then back-to-back conversions.
-// After reset it runs six 12-cycle slots (offset, then bits 9 to 5), each a precharge and a
-// 10-step search over X = 32 * coarse + cal, and stores each bit's error as a signed word in
-// 1/32 LSB. It then converts continuously, 12 cycles a code, adding the stored errors of the
-// bits tested so far to the calibration DAC code before each decision.
-
-`timescale 1ns / 1ps
+// The sequencer runs the self-calibration of the capacitor array after reset and then converts
+// continuously, one 12-cycle slot per measurement or conversion. Calibration takes six slots (the
+// offset, then bits 9 to 5), each a precharge of two cycles and a 10-step search over 32 x b4..b0 + cal,
+// and leaves one signed error word per bit in 1/32 LSB. A conversion samples for two cycles and then
+// decides bits 9 to 0, while the cal code subtracts the running sum of the errors of the bits kept so far.
 
 module sequencer (
     input  logic        clk,
@@ -21,193 +19,223 @@ module sequencer (
     output logic [49:0] terms
 );
 
-    localparam int CYCLES = 12;
-    localparam int SLOTS = 6;
-    localparam logic [4:0] CAL_MID = 5'd16;
+    localparam logic [2:0] SLOT_OFFSET  = 3'd0;
+    localparam logic [2:0] SLOT_CONVERT = 3'd6;
+    localparam logic [2:0] SLOT_IDLE    = 3'd7;
+    localparam logic [3:0] LAST_CYCLE   = 4'd11;
 
-    // reset release synchroniser
+    localparam int SUM_BITS = 14;
+
+    // Reset synchroniser
     logic [1:0] sync;
+    logic       run_n;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) sync <= 2'b00;
-        else sync <= {sync[0], 1'b1};
-    wire run = sync[1];
+        else        sync <= {sync[0], 1'b1};
 
-    // state
-    logic        active;          // first slot has started
-    logic [3:0]  cycle;
-    logic [2:0]  slot;
-    logic        converting;
-    logic [9:0]  kept;            // decided bits of X or of the code
-    logic [9:0]  offset_x;
-    logic [49:0] error;           // E_9 in the top word down to E_5
-    logic signed [11:0] sum;       // errors of the bits decided 1 so far
+    assign run_n = sync[1];
 
-    // next state
-    logic [3:0]  cycle_next;
-    logic [2:0]  slot_next;
-    logic        converting_next;
-    logic [9:0]  kept_next;
-    logic [9:0]  offset_x_next;
-    logic [49:0] error_next;
-    logic signed [11:0] sum_next;
-    logic [9:0]  code_next;
-    logic        valid_next;
+    // State
+    logic [2:0]                 slot;
+    logic [3:0]                 cycle;
+    logic                       reset_phase;
+    logic                       reset_end;
+    logic [9:0]                 offset_result;
+    logic signed [SUM_BITS-1:0] sum;
 
-    // the decision registered at this edge belongs to the bit tested in the ending cycle
-    wire         deciding = active && cycle >= 4'd2;
-    wire  [3:0]  tested = 4'd11 - cycle;
-    wire  [9:0]  trial_bit = 10'd1 << tested;
-    wire  [9:0]  result = dec ? kept : (kept | trial_bit);
-    wire         last = active && cycle == 4'd11;
-
-    function automatic logic signed [9:0] saturate(input logic signed [12:0] value);
-        if (value > 13'sd511) return 10'sd511;
-        if (value < -13'sd512) return -10'sd512;
-        return value[9:0];
+    // Helpers
+    function automatic logic signed [9:0] term(input logic [49:0] words, input int k);
+        return words[(k - 5) * 10 +: 10];
     endfunction
 
-    // E_k from the packed words, k = 9 .. 5; zero for bits without a term
-    function automatic logic signed [11:0] error_of(input logic [3:0] bit_index, input logic [49:0] words);
-        logic signed [9:0] word;
-        if (bit_index < 4'd5) return 12'sd0;
-        word = words[10 * (bit_index - 4'd5) +: 10];
-        return 12'(word);
+    function automatic logic [4:0] cal_code(input logic signed [SUM_BITS-1:0] correction);
+        logic signed [SUM_BITS-1:0] value;
+        value = SUM_BITS'(16) - correction;
+        if (value < 0)       return 5'd0;
+        else if (value > 31) return 5'd31;
+        else                 return value[4:0];
     endfunction
 
-    // E_k = (R_k - sum of E_i for i > k) / 2, rounded half up
-    logic signed [12:0] residual;
-    logic signed [12:0] higher;
+    // E_k = (R_k - sum of the higher terms) / 2, rounded to nearest with halves going up
+    function automatic logic signed [9:0] error_term(input logic [9:0] offset_x, input logic [9:0] bit_x,
+                                                     input logic signed [SUM_BITS-1:0] higher);
+        logic signed [SUM_BITS-1:0] residue;
+        logic signed [SUM_BITS-1:0] half;
+        residue = $signed({4'b0, offset_x}) - $signed({4'b0, bit_x}) - higher;
+        half = (residue + SUM_BITS'(1)) >>> 1;
+        if (half > 511)       return 10'h1ff;
+        else if (half < -512) return 10'h200;
+        else                  return half[9:0];
+    endfunction
+
+    function automatic logic [11:0] precharge_pattern(input logic [2:0] s);
+        logic [9:0] bits;
+        if (s == SLOT_OFFSET) return {1'b1, 1'b0, 10'b00000_10000};
+        bits = (10'd1 << (10 - s)) - 10'd1;
+        return {1'b1, 1'b1, bits};
+    endfunction
+
+    function automatic logic [11:0] search_pattern(input logic [2:0] s);
+        if (s == SLOT_OFFSET) return {1'b1, 1'b0, 10'b00000_10000};
+        return {1'b0, 1'b0, (10'd1 << (10 - s)) | 10'b00000_10000};
+    endfunction
+
+    // Next state
+    logic [2:0]                 slot_next;
+    logic [3:0]                 cycle_next;
+    logic                       smp_next;
+    logic [11:0]                dp_next;
+    logic [4:0]                 cal_next;
+    logic [9:0]                 code_next;
+    logic                       valid_next;
+    logic                       cal_done_next;
+    logic [49:0]                terms_next;
+    logic [9:0]                 offset_result_next;
+    logic signed [SUM_BITS-1:0] sum_next;
+
+    logic                       converting;
+    logic [3:0]                 bit_index;
+    logic [9:0]                 trial;
+    logic [9:0]                 trial_next;
+    logic signed [9:0]          term_now;
+    logic signed [9:0]          term_following;
+    logic [4:0]                 cal_kept;
+    logic [4:0]                 cal_dropped;
+    logic signed [9:0]          new_term_kept;
+    logic signed [9:0]          new_term_dropped;
+    logic signed [9:0]          new_term;
+
+    assign converting = (slot == SLOT_CONVERT);
+    assign bit_index  = LAST_CYCLE - cycle;
+
+    // The search register is the driver pattern while converting and {b4..b0, cal} while calibrating
+    assign trial = converting ? dp[9:0] : {dp[4:0], cal};
+
+    logic [9:0] tested;
+
+    assign tested     = 10'd1 << bit_index;
+    assign trial_next = (trial & ~tested) | (dec ? 10'd0 : tested) | (tested >> 1);
+
+    // Correction for the bit under test and the next one
     always_comb begin
-        higher = '0;
-        for (int bit_index = 9; bit_index > 5; bit_index--)
-            if (bit_index > 10 - int'(slot)) higher += 13'(error_of(4'(bit_index), error));
-        residual = 13'($signed({1'b0, offset_x})) - 13'($signed({1'b0, result})) - higher;
+        term_now       = 10'sd0;
+        term_following = 10'sd0;
+        for (int k = 5; k <= 9; k++) begin
+            if (bit_index == k)     term_now       = term(terms, k);
+            if (bit_index == k + 1) term_following = term(terms, k);
+        end
     end
 
-    always_comb begin
-        cycle_next = (!active || last) ? 4'd0 : cycle + 4'd1;
-        slot_next = slot;
-        converting_next = converting;
-        kept_next = kept;
-        offset_x_next = offset_x;
-        error_next = error;
-        sum_next = sum;
-        code_next = code;
-        valid_next = 1'b0;
+    // Both outcomes are prepared from registered values so that dec only steers a multiplexer
+    assign cal_kept    = cal_code(sum + SUM_BITS'(term_now) + SUM_BITS'(term_following));
+    assign cal_dropped = cal_code(sum + SUM_BITS'(term_following));
 
-        if (deciding) kept_next = result;
-
-        if (!converting && last) begin
-            if (slot == 3'd0) offset_x_next = result;
-            else error_next[10 * (3'd5 - slot) +: 10] = saturate((residual + 13'sd1) >>> 1);
-            if (slot == 3'(SLOTS - 1)) converting_next = 1'b1;
-            else slot_next = slot + 3'd1;
-        end
-
-        if (converting && deciding && !dec)
-            sum_next = sum + error_of(tested, error);
-
-        if (converting && last) begin
-            code_next = result;
-            valid_next = 1'b1;
-        end
-
-        if (last) begin
-            kept_next = '0;
-            sum_next = '0;
-        end
-    end
-
-    // outputs of the cycle that starts at this edge
-    logic        smp_next;
-    logic [11:0] dp_next;
-    logic [4:0]  cal_next;
-    logic signed [11:0] cal_sum;
-    logic [4:0]  bit_under_test;
-    logic [9:0]  x;
+    assign new_term_kept    = error_term(offset_result, {trial[9:1], 1'b1}, sum);
+    assign new_term_dropped = error_term(offset_result, {trial[9:1], 1'b0}, sum);
+    assign new_term         = dec ? new_term_dropped : new_term_kept;
 
     always_comb begin
-        smp_next = 1'b0;
-        dp_next = '0;
-        cal_next = CAL_MID;
-        cal_sum = '0;
-        bit_under_test = 5'd11 - 5'(cycle_next);
-        x = '0;
+        slot_next          = slot;
+        cycle_next         = (cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
+        smp_next           = smp;
+        dp_next            = dp;
+        cal_next           = cal;
+        code_next          = code;
+        valid_next         = 1'b0;
+        cal_done_next      = cal_done;
+        terms_next         = terms;
+        offset_result_next = offset_result;
+        sum_next           = sum;
 
-        if (converting_next) begin
-            if (cycle_next < 4'd2) begin
+        if (cycle == LAST_CYCLE) begin
+            // Last decision of the slot
+            if (slot == SLOT_OFFSET) begin
+                offset_result_next = {trial[9:1], ~dec};
+            end else if (converting) begin
+                code_next  = {dp[9:1], ~dec};
+                valid_next = 1'b1;
+            end else if (slot != SLOT_IDLE) begin
+                terms_next[(10 - slot - 5) * 10 +: 10] = new_term;
+                sum_next = sum + SUM_BITS'(new_term);
+                if (slot == 3'd5) cal_done_next = 1'b1;
+            end
+
+            // Cycle 0 of the next slot
+            slot_next = (slot == SLOT_IDLE) ? SLOT_OFFSET :
+                        (slot >= 3'd5)      ? SLOT_CONVERT : slot + 3'd1;
+            if (slot_next == SLOT_CONVERT) begin
                 smp_next = 1'b1;
+                dp_next  = 12'd0;
+                cal_next = 5'd16;
             end else begin
-                dp_next[9:0] = kept_next | (10'd1 << bit_under_test);
-                cal_sum = sum_next + error_of(bit_under_test[3:0], error_next);
-                if (cal_sum > 12'sd16) cal_next = 5'd0;
-                else if (cal_sum < -12'sd15) cal_next = 5'd31;
-                else cal_next = 5'(12'sd16 - cal_sum);
+                smp_next = 1'b0;
+                dp_next  = precharge_pattern(slot_next);
+                cal_next = 5'd0;
             end
+        end else if (cycle == 4'd1) begin
+            // Start of the search
+            smp_next = 1'b0;
+            if (converting) begin
+                dp_next  = {2'b00, 10'b10000_00000};
+                cal_next = cal_code(SUM_BITS'(term(terms, 9)));
+                sum_next = '0;
+            end else begin
+                dp_next  = search_pattern(slot);
+                cal_next = 5'd0;
+            end
+        end else if (cycle >= 4'd2) begin
+            // One successive-approximation step
+            if (converting) begin
+                dp_next[9:0] = trial_next;
+                cal_next     = dec ? cal_dropped : cal_kept;
+                if (!dec) sum_next = sum + SUM_BITS'(term_now);
+            end else begin
+                dp_next[4:0] = trial_next[9:5];
+                cal_next     = trial_next[4:0];
+            end
+        end
+    end
+
+    // Registers
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            slot          <= SLOT_IDLE;
+            cycle         <= LAST_CYCLE;
+            reset_phase   <= 1'b1;
+            smp           <= 1'b1;
+            dp            <= 12'd0;
+            cal           <= 5'd16;
+            code          <= 10'd0;
+            valid         <= 1'b0;
+            cal_done      <= 1'b0;
+            terms         <= 50'd0;
+            offset_result <= 10'd0;
+            sum           <= '0;
         end else begin
-            x = (cycle_next < 4'd2) ? 10'd512 : (kept_next | (10'd1 << bit_under_test));
-            cal_next = (cycle_next < 4'd2) ? 5'd0 : x[4:0];
-            dp_next[4:0] = (cycle_next < 4'd2 && slot_next != 3'd0) ? 5'b11111 : x[9:5];
-            if (slot_next == 3'd0) begin
-                dp_next[11] = 1'b1;                              // bs stays up
-            end else if (cycle_next < 4'd2) begin
-                dp_next[11] = 1'b1;                              // bs up for the swap
-                dp_next[10] = 1'b1;                              // bt and every bit below k
-                for (int b = 5; b < 10; b++)
-                    if (b < 10 - int'(slot_next)) dp_next[b] = 1'b1;
-            end else begin
-                dp_next[10 - slot_next] = 1'b1;                  // bit k alone
-            end
+            slot          <= slot_next;
+            cycle         <= cycle_next;
+            reset_phase   <= (cycle_next <= 4'd1);
+            smp           <= smp_next;
+            dp            <= dp_next;
+            cal           <= cal_next;
+            code          <= code_next;
+            valid         <= valid_next;
+            cal_done      <= cal_done_next;
+            terms         <= terms_next;
+            offset_result <= offset_result_next;
+            sum           <= sum_next;
         end
     end
 
-    // rst rises with cycle 0 and falls in mid-cycle 1, half a cycle before anything else moves
-    logic reset_early;
-    logic reset_late;
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) reset_early <= 1'b1;
-        else reset_early <= !run || cycle_next < 4'd2;
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) reset_late <= 1'b0;
-        else reset_late <= active && cycle == 4'd1;
-    assign rst = reset_early && !reset_late;
+    // Top-plate reset
+    // rst rises with cycle 0 and falls on the falling edge in cycle 1. Only one input of the AND moves
+    // at each edge, and the other one holds it at its controlling value, so rst cannot glitch.
+    always_ff @(negedge clk or negedge run_n)
+        if (!run_n) reset_end <= 1'b0;
+        else        reset_end <= (cycle == 4'd1);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            active <= 1'b0;
-            cycle <= 4'd0;
-            slot <= 3'd0;
-            converting <= 1'b0;
-            kept <= '0;
-            offset_x <= '0;
-            error <= '0;
-            sum <= '0;
-            code <= '0;
-            valid <= 1'b0;
-            cal_done <= 1'b0;
-            smp <= 1'b1;
-            dp <= '0;
-            dn <= '1;
-            cal <= CAL_MID;
-        end else if (run) begin
-            active <= 1'b1;
-            cycle <= cycle_next;
-            slot <= slot_next;
-            converting <= converting_next;
-            kept <= kept_next;
-            offset_x <= offset_x_next;
-            error <= error_next;
-            sum <= sum_next;
-            code <= code_next;
-            valid <= valid_next;
-            cal_done <= converting_next;
-            smp <= smp_next;
-            dp <= dp_next;
-            dn <= ~dp_next;
-            cal <= cal_next;
-        end
-    end
-
-    assign terms = error;
+    assign rst = reset_phase & ~reset_end;
+    assign dn  = ~dp;
 
 endmodule

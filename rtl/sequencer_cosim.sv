@@ -1,57 +1,68 @@
-// Sequencer as ngspice sees it through d_cosim: one input and one output vector, and a
-// text log of calibration and codes for the converter bench.
+// Sequencer wrapper for ngspice's d_cosim with Icarus, and its event log sequencer.log
 
 `timescale 1ns / 1ps
 
+// The Icarus shim in d_cosim passes only the low 32 bits of each port (a wider port stalls the run),
+// so the outputs are split into ports of at most 32 bits. Icarus keeps their declared order, and the
+// d_cosim instance lists each port most significant bit first.
 module sequencer_cosim (
-    input  logic [2:0]  in,     // {dec, rst_n, clk}
-    output logic [81:0] out     // {terms, cal_done, valid, code, cal, dn, dp, smp, rst}
+    input  logic [2:0]  in,            // {dec, rst_n, clk}
+    output logic [30:0] drive,         // {rst, smp, dp[11:0], dn[11:0], cal[4:0]}
+    output logic [11:0] status,        // {cal_done, valid, code[9:0]}
+    output logic [29:0] terms_upper,   // {E_9, E_8, E_7}
+    output logic [19:0] terms_lower    // {E_6, E_5}
 );
 
+    logic        clk, rst_n, dec;
     logic        rst, smp, valid, cal_done;
     logic [11:0] dp, dn;
     logic [4:0]  cal;
     logic [9:0]  code;
     logic [49:0] terms;
 
-    sequencer core (
-        .clk(in[0]), .rst_n(in[1]), .dec(in[2]),
-        .rst, .smp, .dp, .dn, .cal, .code, .valid, .cal_done, .terms
-    );
+    assign {dec, rst_n, clk} = in;
 
-    assign out = {terms, cal_done, valid, code, cal, dn, dp, smp, rst};
+    sequencer core (.*);
 
-    // event log
-    integer log_file;
-    integer edges;
-    logic   counting;
-    initial begin
-        log_file = $fopen("sequencer.log", "w");
-        edges = 0;
-        counting = 0;
+    assign drive       = {rst, smp, dp, dn, cal};
+    assign status      = {cal_done, valid, code};
+    assign terms_upper = terms[49:20];
+    assign terms_lower = terms[19:0];
+
+    // Event log
+    // Lines are written on the falling edge, when every output of the last rising edge has settled,
+    // and carry the time of that rising edge.
+    integer  log_file;
+    integer  edges;
+    realtime edge_time;
+    logic    reported = 1'b0;
+
+    initial log_file = $fopen("sequencer.log", "w");
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) edges <= 0;
+        else        edges <= edges + 1;
+
+    always @(posedge clk) edge_time = $realtime;
+
+    always @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reported <= 1'b0;
+        end else begin
+            if (cal_done === 1'b1 && !reported) begin
+                $fdisplay(log_file, "cal_done cycles=%0d", edges);
+                for (int k = 9; k >= 5; k--)
+                    $fdisplay(log_file, "term bit=%0d value=%0d", k, $signed(terms[(k - 5) * 10 +: 10]));
+                reported <= 1'b1;
+            end
+            if (valid === 1'b1 && cal_done === 1'b1)
+                $fdisplay(log_file, "code time_ns=%0.3f value=%0d", edge_time, code);
+            $fflush(log_file);
+        end
     end
 
-    always @(posedge in[1]) begin
-        counting = 1;
-        edges = 0;
-    end
-
-    always @(posedge in[0]) if (counting) edges = edges + 1;
-
-    always @(posedge cal_done) begin
-        $fdisplay(log_file, "cal_done cycles=%0d", edges);
-        for (int k = 9; k >= 5; k--)
-            $fdisplay(log_file, "term bit=%0d value=%0d", k, $signed(terms[10 * (k - 5) +: 10]));
-        $fflush(log_file);
-    end
-
-    always @(negedge rst) if (cal_done) begin
+    always @(negedge rst) begin
         $fdisplay(log_file, "sample time_ns=%0.3f", $realtime);
-        $fflush(log_file);
-    end
-
-    always @(posedge valid) begin
-        $fdisplay(log_file, "code time_ns=%0.3f value=%0d", $realtime, code);
         $fflush(log_file);
     end
 

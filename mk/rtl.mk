@@ -1,0 +1,28 @@
+# Sequencer RTL: the d_cosim image for ngspice, the self-checking testbench and the cosim smoke run
+
+RTL_BUILD ?= build/rtl
+IVERILOG ?= iverilog -g2012
+
+.PHONY: rtl logic-bench cosim-smoke
+
+rtl: $(RTL_BUILD)/sequencer_cosim.vvp
+
+# The shim drives the only top-level module, so the top is named explicitly
+$(RTL_BUILD)/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -s sequencer_cosim -o $@ $^
+
+$(RTL_BUILD)/tb_sequencer.vvp: rtl/sequencer.sv tests/rtl/tb_sequencer.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -s tb_sequencer -o $@ $^
+
+logic-bench: $(RTL_BUILD)/tb_sequencer.vvp
+	vvp -n $<
+
+cosim-smoke: $(RTL_BUILD)/sequencer_cosim.vvp
+	rm -rf $(RTL_BUILD)/smoke && mkdir -p $(RTL_BUILD)/smoke
+	cp tests/rtl/cosim_smoke.sp $(RTL_BUILD)/smoke/
+	ln -s ../sequencer_cosim.vvp $(RTL_BUILD)/smoke/sequencer_cosim.vvp
+	cd $(RTL_BUILD)/smoke && ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1
+	cat $(RTL_BUILD)/smoke/sequencer.log
+	grep "^smoke_" $(RTL_BUILD)/smoke/cosim_smoke.log
