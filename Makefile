@@ -27,23 +27,12 @@ unit-check:
 	  echo "$$cell: DRC clean, LVS match"; \
 	done
 
-# Sequencer for d_cosim, and its self-checking bench
-RTL := rtl/sequencer.sv
-IVERILOG := iverilog -g2012
+# Sequencer for d_cosim, its self-checking bench and the cosim smoke run
+include mk/rtl.mk
 
-.PHONY: rtl logic-bench build
-
-rtl: $(BUILD)/rtl/sequencer_cosim.vvp
-
-$(BUILD)/rtl/sequencer_cosim.vvp: $(RTL) rtl/sequencer_cosim.sv
-	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -o $@ $^
-
-$(BUILD)/rtl/tb_sequencer.vvp: $(RTL) tests/rtl/tb_sequencer.sv
-	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -o $@ $^
-
-logic-bench: $(BUILD)/rtl/tb_sequencer.vvp
-	vvp -n $<
-
+.PHONY: build converter known-answer
 build: rtl
+
+# Converter at typical, run by hand: prints the calibration terms and six codes
+converter: rtl
+	python3 -m slical.converter

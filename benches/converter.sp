@@ -63,20 +63,26 @@ xadc vdda 0 vrefp vrefn vcmt inp inn clk rst smp
 + c4 c3 c2 c1 c0 dec slical
 
 * sequencer: the RTL in Icarus, bridged with 100 ps edges
-* d_cosim lists each vector most significant bit first
-ain [dec rstn_s clk] [d_dec d_rstn d_clk] to_logic
-.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
-aseq [d_dec d_rstn d_clk]
-+ [d_term49 d_term48 d_term47 d_term46 d_term45 d_term44 d_term43 d_term42 d_term41 d_term40 d_term39 d_term38 d_term37 d_term36 d_term35 d_term34 d_term33 d_term32 d_term31 d_term30 d_term29 d_term28 d_term27 d_term26 d_term25 d_term24 d_term23 d_term22 d_term21 d_term20 d_term19 d_term18 d_term17 d_term16 d_term15 d_term14 d_term13 d_term12 d_term11 d_term10 d_term9 d_term8 d_term7 d_term6 d_term5 d_term4 d_term3 d_term2 d_term1 d_term0
-+ d_cal_done d_valid d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+ d_c4 d_c3 d_c2 d_c1 d_c0
-+ d_dn11 d_dn10 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
-+ d_dp11 d_dp10 d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
-+ d_smp d_rst] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["./sequencer_cosim.vvp"]
-aout [d_c4 d_c3 d_c2 d_c1 d_c0 d_dn11 d_dn10 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_dp11 d_dp10 d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_smp d_rst]
-+ [c4 c3 c2 c1 c0 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 smp rst] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p input_load=1f)
+* d_cosim lists each port most significant bit first; ports stay within 32 bits
+ain [dec rstn_s clk] [dec_d rstn_d clk_d] to_digital
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+aseq [dec_d rstn_d clk_d]
++ [rst_d smp_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++ dn11_d dn10_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d c4_d c3_d c2_d
++ c1_d c0_d cal_done_d valid_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d
++ code2_d code1_d code0_d term49 term48 term47 term46 term45 term44 term43 term42 term41
++ term40 term39 term38 term37 term36 term35 term34 term33 term32 term31 term30 term29 term28
++ term27 term26 term25 term24 term23 term22 term21 term20 term19 term18 term17 term16 term15
++ term14 term13 term12 term11 term10 term9 term8 term7 term6 term5 term4 term3 term2 term1
++ term0]
++ sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer_cosim.vvp"] delay=100p
+aout [rst_d smp_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++ dn11_d dn10_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d c4_d c3_d c2_d
++ c1_d c0_d]
++ [rst smp dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn11 dn10 dn9 dn8 dn7 dn6 dn5
++ dn4 dn3 dn2 dn1 dn0 c4 c3 c2 c1 c0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 .save v(xadc.topp) v(xadc.topn) v(dec) v(clk) vdda#branch vrp#branch
 .tran 0.1n {tstop}

@@ -26,3 +26,6 @@ cosim-smoke: $(RTL_BUILD)/sequencer_cosim.vvp
 	cd $(RTL_BUILD)/smoke && ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1
 	cat $(RTL_BUILD)/smoke/sequencer.log
 	grep "^smoke_" $(RTL_BUILD)/smoke/cosim_smoke.log
+	grep -q "^cal_done cycles=75$$" $(RTL_BUILD)/smoke/sequencer.log
+	awk -F'value=' '/^code/ { n++; if ($$2 < 664 || $$2 > 666) bad++ } END { exit !(n >= 4 && !bad) }' \
+	  $(RTL_BUILD)/smoke/sequencer.log

@@ -1,8 +1,7 @@
-// The sequencer runs the self-calibration of the capacitor array after reset and then converts
-// continuously, one 12-cycle slot per measurement or conversion. Calibration takes six slots (the
-// offset, then bits 9 to 5), each a precharge of two cycles and a 10-step search over 32 x b4..b0 + cal,
-// and leaves one signed error word per bit in 1/32 LSB. A conversion samples for two cycles and then
-// decides bits 9 to 0, while the cal code subtracts the running sum of the errors of the bits kept so far.
+// After reset the sequencer calibrates the capacitor array in six 12-cycle slots (the offset, then
+// bits 9 to 5), each a two-cycle precharge and a 10-step search over 32 x b4..b0 + cal, and keeps one
+// signed error word per bit in 1/32 LSB. It then converts continuously, 12 cycles a code, while the cal
+// code subtracts the summed errors of the bits kept so far. valid pulses for one cycle with each new code.
 
 module sequencer (
     input  logic        clk,
@@ -98,6 +97,7 @@ module sequencer (
     logic [3:0]                 bit_index;
     logic [9:0]                 trial;
     logic [9:0]                 trial_next;
+    logic [9:0]                 tested;
     logic signed [9:0]          term_now;
     logic signed [9:0]          term_following;
     logic [4:0]                 cal_kept;
@@ -111,8 +111,6 @@ module sequencer (
 
     // The search register is the driver pattern while converting and {b4..b0, cal} while calibrating
     assign trial = converting ? dp[9:0] : {dp[4:0], cal};
-
-    logic [9:0] tested;
 
     assign tested     = 10'd1 << bit_index;
     assign trial_next = (trial & ~tested) | (dec ? 10'd0 : tested) | (tested >> 1);

@@ -68,14 +68,10 @@ alatch cmp_d clkb_d null null dec_q null latch
 .model latch d_dff clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p ic=0
 adec [dec_q] [dec] to_analog
 
+* d_cosim runs its Icarus image once per ngspice process, so the deck holds exactly one analysis
 .tran 0.1n 3u
 .meas tran first_sample when v(rst)={vdd/2} fall=1
 .meas tran cal_done_rise when v(cal_done)={vdd/2} rise=1
 .meas tran smoke_first_sample_ns param='first_sample*1e9'
 .meas tran smoke_cal_done_ns param='cal_done_rise*1e9'
-
-.control
-set num_threads=1
-run
-.endc
 .end
