@@ -67,7 +67,7 @@ Calibration ends 75 clock edges after reset is released, against 96.
 
 The whole converter on transistors (`make converter`) is the open item of this landing. The first
 run used 63 CPU minutes without finishing calibration, because the sequencer wrapper's 82-bit output
-port stalled the Icarus shim of d_cosim. The wrapper now uses ports of at most 32 bits. CONVERTER_RESULT
+port stalled the Icarus shim of d_cosim. The wrapper now uses ports of at most 32 bits.
 
 ## Use
 
