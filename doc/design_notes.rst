@@ -68,8 +68,12 @@ moved. The converter deck lists both vectors from the top bit down.
 
 Converter run time
 ------------------
-The first converter run at tt (four blocks as transistors, the sequencer in d_cosim) used 63 CPU
-minutes without reaching the end of calibration at 1.6 µs of simulated time, so it was stopped. Where
-the time goes has not been found yet. Suspects are the 2,082 cap_cmim instances with their series
-resistors, the printing of every node of the initial solution, and the two 62-switch trees of the
-calibration DAC. The converter bench stays out of the configuration until a run fits its budget.
+The first converter run at tt used 63 CPU minutes without reaching the end of calibration. The
+Icarus shim of d_cosim passes only 32 bits a port, and the wrapper's 82-bit output port stalled it.
+The wrapper now has four ports of at most 32 bits, and the run at nominal tt completes in 12.4 CPU
+minutes on a loaded machine.
+
+Converter deck parameters
+-------------------------
+The runner read the deck's .param values as plain numbers, so tconv=250n was missing and the first
+complete run ended without figures. It now reads SPICE suffixes, with a test.

@@ -40,9 +40,10 @@ def spice_init(folder):
 
 def deck_parameters(text):
     """The deck's plain numeric .param values."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     found = {}
-    for name, value in re.findall(r"(?mi)^\.param\s+(\w+)\s*=\s*([-+\d.eE]+)(?:\s|$)", text):
-        found[name.lower()] = float(value)
+    for name, value, suffix in re.findall(r"(?mi)^\.param\s+(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?(?:\s|$)", text):
+        found[name.lower()] = float(value) * scale.get(suffix.lower(), 1.0)
     return found
 
 

@@ -108,3 +108,14 @@ def test_supply_current_sign_and_scale():
         measure.mean_current_ua({}, "idda_avg")
     with pytest.raises(measure.MeasureError, match="failed"):
         measure.mean_current_ua(measure.ngspice_measures("meas tran idda_avg avg i(vdda) failed!\n"), "idda_avg")
+
+
+def test_deck_parameters_read_spice_suffixes():
+    from slical import converter
+    found = converter.deck_parameters(".param tconv=250n\n.param tin0=1.5e-06\n.param vd1=-0.83\n.param vd2=0.5\n.param inputs=2\n")
+    assert found["tconv"] == pytest.approx(250e-9)
+    assert found["tin0"] == pytest.approx(1.5e-6)
+    assert found["vd1"] == pytest.approx(-0.83)
+    assert converter.schedule(found) == [(pytest.approx(1500.0), -0.83), (pytest.approx(1750.0), 0.5)]
+    with pytest.raises(measure.MeasureError, match="no parameter"):
+        converter.schedule({"inputs": 1.0})

@@ -49,7 +49,10 @@ unless it says otherwise. Nothing is extracted yet. Block figures come from
 | cal DAC string current (caldac_settle) | reported | 29.9 µA | 27.4 µA | 27.1 µA | 32.7 µA |
 | sampling error at the sampling instant (bootstrap_track) | ≤ 0.25 LSB | 0.20 | **0.84, unmet** | **0.85, unmet** | 0.07 |
 | MSB step settling, 8 ns (cdac_settle) | ≤ 0.25 LSB | 0.005 | 0.002 | 0.004 | not run |
-| calibration, six DC codes, supply current (converter) | 96 cycles, ±2 LSB, 500 µA | see below | not run | not run | not run |
+| calibration length (converter) | ≤ 96 cycles | 75 | operating point failed | 75 | operating point failed |
+| six DC codes from the fitted line (converter) | ≤ 2 LSB | 0.15 LSB | not measured | 0.15 LSB | not measured |
+| VDDA current converting (converter) | ≤ 500 µA (tt) | 178 µA | | 143 µA | |
+| VREFP current (converter) | reported | 56 µA | | 53 µA | |
 
 The comparator noise is an estimate from .noise. The preamplifier's noise is integrated over its
 band and referred to the input; the latch adds an allowance of 1 mV rms at its inputs divided by the
@@ -67,7 +70,7 @@ Calibration ends 75 clock edges after reset is released, against 96.
 
 The whole converter on transistors (`make converter`) is the open item of this landing. The first
 run used 63 CPU minutes without finishing calibration, because the sequencer wrapper's 82-bit output
-port stalled the Icarus shim of d_cosim. The wrapper now uses ports of at most 32 bits.
+port stalled the Icarus shim of d_cosim. The wrapper now uses ports of at most 32 bits. With it, `make converter` (nominal tt) calibrated in 75 cycles with terms 1, 0, 0, 0, 0 and gave codes 86, 245, 424, 624, 793 and 962 for the six inputs, 0.15 LSB from their line, using 12.4 CPU minutes on a loaded machine. `signoff sim` at ss_hot gave the same codes with terms 46, -7, 1, 2, 1 (E_9 = 46 is beyond the correction range and is clipped; not yet explained). At ss_cold and ff_hot the operating point converged only through ngspice's transient fallback, which the bench refuses. The converter bench is not yet in the configuration: no seed runs, and the corners above need mending first.
 
 ## Use
 
@@ -84,7 +87,7 @@ failed is listed in signoff/pending.
 | `make logic-bench` | the sequencer's self-checking Icarus bench |
 | `make unit-check` | the unit capacitor and tile through the kit's DRC and LVS |
 
-CI_TIME
+CI (`bash .ci/run` on a clean clone, without the converter bench) took 112 s of wall time.
 
 ## Documents
 
