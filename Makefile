@@ -30,7 +30,7 @@ unit-check:
 # Sequencer for d_cosim, its self-checking bench and the cosim smoke run
 include mk/rtl.mk
 
-.PHONY: build converter known-answer
+.PHONY: build converter
 build: rtl
 
 # Converter at typical, run by hand: prints the calibration terms and six codes

@@ -77,3 +77,15 @@ Converter deck parameters
 -------------------------
 The runner read the deck's .param values as plain numbers, so tconv=250n was missing and the first
 complete run ended without figures. It now reads SPICE suffixes, with a test.
+
+One analysis a d_cosim run
+--------------------------
+The Icarus image in d_cosim runs once per ngspice process, so a second analysis (a ``run`` in
+``.control`` after the batch ``.tran``) reports that the VVP simulation has already run. The decks
+with the sequencer hold exactly one ``.tran``.
+
+Reset at time zero in Icarus
+----------------------------
+A variable initialiser on rst_n gives no falling edge at time zero, so the asynchronous reset never
+fired and the flip-flops stayed unknown. The bench now drives rst_n from its initial block. In
+ngspice the shim's first value does reset the sequencer.

@@ -89,8 +89,8 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
      - costs accuracy
      - rst is the AND of a rising-edge flag (cycles 0 and 1) and the inverse of a negative-edge
        flag (mid-cycle 1 to mid-cycle 2), so it rises with cycle 0 and falls in mid-cycle 1.
-     - sequencer bench; converter
-     - yes
+     - sequencer bench; converter (by hand at tt, not yet in CI)
+     - partly
    * - R2-2
      - The correction range of half an LSB leaves no room for systematic strays from layout:
        4.7 fF between bit 9 and the top plate clips the sums and leaves DNL near 1 LSB.
