@@ -30,9 +30,20 @@ unit-check:
 # Sequencer for d_cosim, its self-checking bench and the cosim smoke run
 include mk/rtl.mk
 
-.PHONY: build converter
+.PHONY: build deps converter known-answer step-check
 build: rtl
 
+deps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # Converter at typical, run by hand: prints the calibration terms and six codes
-converter: rtl
+converter: deps rtl
 	python3 -m slical.converter
+
+# One extra unit across bit 9 on each side must calibrate to E_9 = +16 (typical, by hand)
+known-answer: deps rtl
+	python3 -m slical.known_answer
+
+# Decision voltages of the converter deck with its fast settings against the slow ones (typical)
+step-check: deps rtl
+	python3 -m slical.step_check

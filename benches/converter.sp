@@ -1,10 +1,11 @@
-slical converter: calibration after reset, then six DC inputs
-* The runner writes header.spice (models, corner, vdd, vref) and cells.spice (the blocks and the
-* top level) beside this deck; `ngspice -b converter.sp` then reruns it by hand in that folder.
+slical converter: power-up, calibration, then six DC inputs
+* The runner writes header.spice (models, corner, vdd, vref, calibrate_only) and cells.spice (the
+* blocks and the top level) beside this deck; `ngspice -b converter.sp` reruns it by hand there.
 .include header.spice
 .include cells.spice
 
 .param tclk=20.833333n
+.param tramp=20n
 .param trel=72.916667n
 .param tconv=250n
 .param inputs=6
@@ -14,21 +15,35 @@ slical converter: calibration after reset, then six DC inputs
 .param vd4=0.22
 .param vd5=0.55
 .param vd6=0.88
-* calibration ends at 78 clock periods; each input is applied six cycles before its sampling phase
+* calibration ends 78 clock periods after trel; each input is applied six cycles before its
+* sampling phase
 .param tin0=1.5e-06
-.param tstop=3.15e-06
+.param tcal=1.75e-06
+.param tall=3.15e-06
 .param tfirst=1.625e-06
 .param tlast=3.125e-06
+.param tstop={calibrate_only ? tcal : tall}
+.param tstep=1n
+.csparam tstop={tstop}
+.csparam tstep={tstep}
+.csparam tfirst={tfirst}
+.csparam tlast={tlast}
+.csparam vmid={vdd/2}
+.csparam tclk={tclk}
+.csparam calibrate_only={calibrate_only}
 
-* supplies and references from the bench
-vdda vdda 0 {vdd}
-vrp vrp_s 0 {vref}
+* XSPICE devices drop trtol to 1; 7 keeps the analog step control of a plain deck
+.options xtrtol=7
+
+* supplies and references from the bench, ramped from zero
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vrp vrp_s 0 pwl(0 0 {tramp} {vref})
 rrp vrp_s vrp_l 10
 lrp vrp_l vrefp 1n
 vrn vrn_s 0 0
 rrn vrn_s vrn_l 10
 lrn vrn_l vrefn 1n
-vcm vcm_s 0 0.4
+vcm vcm_s 0 pwl(0 0 {tramp} 0.4)
 rcm vcm_s vcmt 10
 
 * 48 MHz clock with 100 ps edges through 50 Ohm
@@ -36,7 +51,7 @@ vclk clk_s 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_s clk 50
 
 * differential input around 0.5 V through 50 Ohm a side
-vinp inp_s 0 pwl(0 0.5
+vinp inp_s 0 pwl(0 0 {tramp} 0.5
 + {tin0} 0.5 {tin0+1n} {0.5+vd1/2}
 + {tin0+tconv} {0.5+vd1/2} {tin0+tconv+1n} {0.5+vd2/2}
 + {tin0+2*tconv} {0.5+vd2/2} {tin0+2*tconv+1n} {0.5+vd3/2}
@@ -44,7 +59,7 @@ vinp inp_s 0 pwl(0 0.5
 + {tin0+4*tconv} {0.5+vd4/2} {tin0+4*tconv+1n} {0.5+vd5/2}
 + {tin0+5*tconv} {0.5+vd5/2} {tin0+5*tconv+1n} {0.5+vd6/2})
 rinp inp_s inp 50
-vinn inn_s 0 pwl(0 0.5
+vinn inn_s 0 pwl(0 0 {tramp} 0.5
 + {tin0} 0.5 {tin0+1n} {0.5-vd1/2}
 + {tin0+tconv} {0.5-vd1/2} {tin0+tconv+1n} {0.5-vd2/2}
 + {tin0+2*tconv} {0.5-vd2/2} {tin0+2*tconv+1n} {0.5-vd3/2}
@@ -53,7 +68,7 @@ vinn inn_s 0 pwl(0 0.5
 + {tin0+5*tconv} {0.5-vd5/2} {tin0+5*tconv+1n} {0.5-vd6/2})
 rinn inn_s inn 50
 
-* reset released in mid-cycle
+* reset released in mid-cycle, after the supplies have settled
 vrstn rstn_s 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
 
 * converter
@@ -84,8 +99,23 @@ aout [rst_d smp_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d 
 + dn4 dn3 dn2 dn1 dn0 c4 c3 c2 c1 c0] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-.save v(xadc.topp) v(xadc.topn) v(dec) v(clk) vdda#branch vrp#branch
-.tran 0.1n {tstop}
-.meas tran idda_avg avg i(vdda) from={tfirst} to={tlast}
-.meas tran iref_avg avg i(vrp) from={tfirst} to={tlast}
+.control
+save v(xadc.topp) v(xadc.topn) v(clk) vdda#branch vrp#branch
+tran $&tstep $&tstop uic
+if calibrate_only = 0
+  meas tran idda_avg avg i(vdda) from=$&tfirst to=$&tlast
+  meas tran iref_avg avg i(vrp) from=$&tfirst to=$&tlast
+end
+
+* top-plate difference as each falling edge fires the latch
+let vdiff = v(xadc.topp) - v(xadc.topn)
+let edges = floor((tstop - tclk/2 - 1n) / tclk) + 1
+let n = 1
+while n <= edges
+  meas tran vdec find vdiff when v(clk)=$&vmid fall=$&n
+  echo "decision $&n $&vdec"
+  let n = n + 1
+end
+rusage everything
+.endc
 .end

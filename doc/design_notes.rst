@@ -49,10 +49,76 @@ every corner while switching, which is listed as open.
 
 Sampling budget against the reset budget
 ----------------------------------------
-The sampling bench holds the top plate through the 1.5 kΩ that the architecture allows the reset
-switch at ss_cold. With that resistance the bottom plates are 0.84 LSB from VIN at the sampling
-instant at ss_cold and ss_hot, against 0.25 LSB. The same bench with 1.1 kΩ gives 0.23 LSB, so the
-reset switch needs about 1.1 kΩ or less. This is open.
+The first sampling bench held the top plate through the 1.5 kΩ that the plan then allowed the reset
+switch at ss_cold, and missed its row at ss_cold and ss_hot (0.84 LSB). That bench also compared
+only the bottom plates with VIN, which is not the sampled error. The sampling bench now drives both
+real cdac sides and bootstraps with a full-scale step between samples and compares the charge held
+on the top plates with a sample taken after ten periods of quiet tracking. With the reset loop
+below it meets its row at every corner.
+
+Top-plate reset loop
+--------------------
+At ss_hot the 3 µm reset switch with its gate at vdda settled the precharge kick with τ ≈ 4.6 ns,
+left the plates 2.2 mV apart at the sampling instant and gave E_9 = 46. At ss_cold the first
+calibration slot read its terms as 199, 30, 22, 13 and 7. A plain switch wide enough for the loop
+(about 10 to 15 µm) leaked 0.12 LSB in one bit cycle at ff_hot at a full-scale input, and a
+stacked pair of the same resistance leaked as much while its middle node dropped to -0.13 V as the
+gate fell. The switch is now 3 µm on a gate boosted to vcmt + vdda (0.42 kΩ at ss_hot, 0.39 kΩ at
+ss_cold). The residue is below 0.006 LSB and the leakage below 0.04 LSB at every corner.
+
+Booster start-up
+----------------
+The booster's capacitor charges only while rst is low. The sequencer held rst high through its
+reset, so after power-up the first precharge ran with the switch's gate near vdda only, the offset
+slot read a 167 LSB difference of the top plates, and every term clipped at tt, ss_cold and ss_hot
+(256, 128, 64, 32, 16). rst is now low while the sequencer is in reset and rises with the first
+slot, so the booster is charged by then.
+
+Booster bottom plate
+--------------------
+At turn-on the booster capacitor's bottom plate floated and dipped to -0.3 V, which put about 1.6 V
+across several devices. A device that holds it at vcmt from the buffered rst limits the dip to
+-0.02 V.
+
+Full-scale dip of the top plate
+-------------------------------
+The plan expected the top plate to fall to -0.09 V in the first decision of a full-scale input.
+The comparator's input adds 0.3 to 0.45 pF to each top plate (array gain 0.84 to 0.90), so the dip
+is -0.04 V at ss_cold and +0.02 V at ff_hot. At a true -0.09 V the 3 µm switch would leak about
+0.18 LSB per bit cycle at ff_hot. If the comparator's input capacitance shrinks, reset_leakage
+shows it.
+
+Settling read against a saturated comparator
+--------------------------------------------
+With the comparator on the top plates, a full-scale MSB step drives its input pair hard to one
+side, and the low-side device goes into triode. Its gate capacitance then relaxes over about 5 ns
+and moves that top plate by about 10 mV, so a full-scale step read 4 to 6 LSB at 8 ns. That is a
+capacitance that returns as the plates converge, not lost charge. The settling row now takes the
+MSB step after a cycle at code 0, which steps each top plate into balance, where a slow DAC does
+show and the decision is close.
+
+Latch kickback at the sampling instant
+--------------------------------------
+The latch fires on the same falling edge as rst and kicks both plates by about 1 mV in common mode
+before rst falls, which read as 0.15 LSB of residue. The residue bench reads the plates at that
+clock edge.
+
+Floating top plates at time zero
+--------------------------------
+Block benches that started with rst low had floating top plates at time zero, and their operating
+point fell back to a transient one at ss_cold and ff_hot. They now start in reset.
+
+Driver enables
+--------------
+The drivers' enables followed smp through two inverters and raced the bootstrap's fall of vg. In
+the sampling bench at ss_hot they drew 13 fC from a 1.0 V input after the enable. They now wait
+for smp low and for vg below the trip of an inverter built from the sampling switch's own NMOS
+(0.35 to 0.47 V over the corners), which draws 0.02 fC.
+
+Comparator offset bench
+-----------------------
+The first offset bench created no decision vector, because ngspice reads ``>`` in a ``let`` as an
+output redirection. It uses the ``gt`` operator.
 
 Sequencer reset flag
 --------------------
@@ -70,8 +136,30 @@ Converter run time
 ------------------
 The first converter run at tt used 63 CPU minutes without reaching the end of calibration. The
 Icarus shim of d_cosim passes only 32 bits a port, and the wrapper's 82-bit output port stalled it.
-The wrapper now has four ports of at most 32 bits, and the run at nominal tt completes in 12.4 CPU
-minutes on a loaded machine.
+The wrapper now has four ports of at most 32 bits.
+
+That left 15 to 22 CPU minutes a run at tt. With any XSPICE device ngspice lowers trtol to 1, and
+the deck's 0.1 ns print step also capped the time step. The deck now sets ``xtrtol=7`` and a 1 ns
+step. ``make step-check`` runs the deck both ways at tt and compares the top-plate difference at
+every falling clock edge. On the present cells it took 7.6 against 22.8 CPU minutes (two runs side
+by side), with equal codes and terms. At the 121 edges whose decisions are used the difference
+moved by at most 0.008 LSB and no decision changed sign. The 30 edges that fire in reset or while
+rst holds the plates moved by up to 0.14 LSB, the largest on the first edge, while the supplies
+still ramp. Of what remains, the fast run's own accounting (rusage) puts 82% in device evaluation (the PSP MOS
+models), 8% in factorisation and 3% in solves, and a quarter of all time points are rejected.
+
+Converter operating point
+-------------------------
+The converter deck needed a DC operating point, which did not converge at ss_cold, ff_hot or on
+mismatch seeds, and ngspice then silently fell back to a transient one. The deck now starts from
+power-up as the macro does: ``.tran ... uic`` with VDDA, the references, VCMT and the inputs ramped
+from zero in 20 ns, and rst_n released at 73 ns. The bootstraps get their first hold phase in the
+first calibration precharge, long before the first conversion samples.
+
+Decision voltages in a control block
+------------------------------------
+The first power-up run printed no decision voltages, because ``meas`` in a ``.control`` block
+does not accept a difference such as ``v(a,b)``. The deck now measures a vector made with ``let``.
 
 Converter deck parameters
 -------------------------

@@ -57,7 +57,7 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
        almost no overdrive and leave residue.
      - blocks cal and dc rows at ss_cold
      - Budgets for both at ss_cold; devices chosen for them.
-     - caldac_settle and cdac_settle at ss_cold; converter at ss_cold
+     - caldac_settle and reset_residue at ss_cold; converter at ss_cold
      - yes
    * - DR-7
      - CI time with nine converter runs in two waves, extraction and faults reaches 35 to 45 min.
@@ -75,28 +75,29 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
      - Drivers sized at ss_cold leave about 2% of a major step unsettled at ss_hot.
      - hides missing codes
      - ss_hot is a locked corner; DAC, sampling and cal DAC settling budgeted there.
-     - cdac_settle, bootstrap_track and caldac_settle at ss_hot; converter at ss_hot
+     - cdac_settle, sampling_track and caldac_settle at ss_hot; converter at ss_hot
      - yes
    * - DR-10
      - At full scale the top plate dips to about -0.09 V and the reset switch leaks at ff_hot.
      - costs margin at ff_hot
-     - Reset switch sized for conduction at ss_cold and leakage at ff_hot (L = 0.2 µm).
-     - cdac check with ±0.99 V inputs at ff_hot
-     - no
+     - Reset switch on a boosted gate, narrow enough to leak little at ff_hot. With the
+       comparator on the top plates the dip is only -0.04 to +0.02 V (see the design notes).
+     - reset_leakage (sampling_track at a full-scale input) at every corner
+     - yes
    * - R2-1
      - A negative-edge register alone cannot raise rst at the start of cycle 0: rst would either
        short the top plates during the bit 0 decision or shorten the reset to 20.8 ns.
      - costs accuracy
      - rst is the AND of a rising-edge flag (cycles 0 and 1) and the inverse of a negative-edge
        flag (mid-cycle 1 to mid-cycle 2), so it rises with cycle 0 and falls in mid-cycle 1.
-     - sequencer bench; converter (by hand at tt, not yet in CI)
-     - partly
+     - sequencer bench; converter at every corner
+     - yes
    * - R2-2
      - The correction range of half an LSB leaves no room for systematic strays from layout:
        4.7 fF between bit 9 and the top plate clips the sums and leaves DNL near 1 LSB.
      - costs margin after layout
-     - Open. The range has to be widened, or strays budgeted, before the array is drawn; the
-       model yield must take the extracted weights and fail when a sum clips.
+     - Coarse correction units widen the range to about ±1.5 LSB before the array is drawn
+       (DR-18); the model yield must take the extracted weights and fail when a sum clips.
      - model_yield on the extracted array
      - no
    * - R2-3
@@ -107,3 +108,91 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
        offset within 12 LSB.
      - tests of the measurement with constant, inverted, halved and doubled codes
      - yes
+   * - DR-11
+     - At ss_hot the precharge kick left the top plates 2.2 mV apart when rst fell, because the
+       3 µm reset switch settled them with τ ≈ 4.6 ns, so E_9 read 46 and clipped.
+     - blocks calibration at ss_hot
+     - Reset loop resized for the worst kick at every corner (see the reset design note).
+     - reset_residue at every corner; stored_terms at every corner
+     - yes
+   * - DR-12
+     - The sampling bench rebuilt the array from strips, held the top plate through a resistor
+       and compared only the bottom plates with VIN, so its figure was not the sampled error.
+     - blocks the sampling row
+     - The sampling bench drives both real cdac sides and bootstraps and prints the sampled charge
+       error referred to the input.
+     - sampling_tracking at every corner
+     - yes
+   * - DR-13
+     - The converter needed a DC operating point, which failed at ss_cold, ff_hot and on mismatch
+       seeds.
+     - blocks converter rows
+     - The converter deck starts from power-up with uic and ramped supplies.
+     - converter at every corner and seed
+     - yes
+   * - DR-14
+     - The converter took 21 CPU minutes at tt.
+     - costs CI time
+     - xtrtol=7 and a 1 ns step, with the decision voltages compared between settings.
+     - ``make step-check``; CPU time per corner in the README
+     - yes
+   * - DR-15
+     - With ideal capacitors a swapped calp and caln or a reversed cal code pass every converter
+       row.
+     - hides a broken calibration path
+     - A known-answer run adds units across bit 9 and must read the known term.
+     - ``make known-answer`` (one unit, E_9 = +16); the CI row of DR-22 is not built
+     - partly
+   * - DR-16
+     - A full-scale step between samples kicks a top plate above VDDA before the reset pulls it
+       back.
+     - minor
+     - The sampling bench prints the top-plate excursion and the reset switch's largest terminal
+       voltage.
+     - sampling_tracking bench at every corner
+     - yes
+   * - DR-17
+     - The drivers' enables followed smp, racing the switches' turn-off.
+     - minor
+     - Enables follow vg below a trip point near VTN (final form in DR-21).
+     - cdac_settle with the real bootstrap and the comparator as load
+     - yes
+   * - DR-18
+     - A 4.7 fF stray on bit 9 gives E_9 = +32 and the ±0.5 LSB range clips.
+     - blocks dnl_yield after layout
+     - Coarse units qa and qb widen the correction to about ±1.5 LSB.
+     - extracted terms beside the schematic's; model_yield on the extracted weights
+     - no
+   * - DR-19
+     - The reset budget sized the switch alone, but the reset current flows through the array
+       into the drivers or the bootstrapped switches.
+     - blocks calibration at ss_hot
+     - (R_reset + R_path) × C_array ≤ 3 ns at every corner.
+     - reset_residue at every corner
+     - yes
+   * - DR-20
+     - A row holding the terms near zero fails on any real stray that calibration exists to
+       correct.
+     - would block rows after layout
+     - Terms are held within ±3 of what the simulated array's own capacitances predict.
+     - stored_terms at every corner (prediction from the netlist's unit count)
+     - yes
+   * - DR-21
+     - Enabling the drivers when vg falls below VIN never fires at VIN = 0.
+     - blocks full-scale inputs
+     - Enables follow vg below a fixed trip point near VTN, from an inverter of the switch's own
+       NMOS type.
+     - sampling and cdac benches at VIN = 0 and 1.0 V
+     - yes
+   * - DR-22
+     - Without mismatch no run drives the coarse units, so a wrong correction path passes.
+     - hides a broken correction path
+     - Known-answer bench with two units across bit 9, codes 510 and 513 differ by exactly 3.
+     - known-answer row at tt
+     - no
+   * - DR-23
+     - No nearest-multiple rounding of the correction fits the cal code's span at both ends.
+     - minor
+     - q = (S + 15) >>> 5 after S is clipped to -47..+48.
+     - sequencer bench over every S from -60 to +60
+     - no

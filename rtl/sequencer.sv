@@ -200,7 +200,7 @@ module sequencer (
         if (!run_n) begin
             slot          <= SLOT_IDLE;
             cycle         <= LAST_CYCLE;
-            reset_phase   <= 1'b1;
+            reset_phase   <= 1'b0;
             smp           <= 1'b1;
             dp            <= 12'd0;
             cal           <= 5'd16;
@@ -229,6 +229,8 @@ module sequencer (
     // Top-plate reset
     // rst rises with cycle 0 and falls on the falling edge in cycle 1. Only one input of the AND moves
     // at each edge, and the other one holds it at its controlling value, so rst cannot glitch.
+    // rst stays low in reset, because the reset switch's gate booster charges only while rst is low
+    // and the first precharge after reset must already settle the top plates.
     always_ff @(negedge clk or negedge run_n)
         if (!run_n) reset_end <= 1'b0;
         else        reset_end <= (cycle == 4'd1);

@@ -61,9 +61,15 @@ module sequencer_cosim (
         end
     end
 
-    always @(negedge rst) begin
-        $fdisplay(log_file, "sample time_ns=%0.3f", $realtime);
-        $fflush(log_file);
+    // A sampling instant is a fall of rst from high, not its first value after time zero
+    logic rst_was_high = 1'b0;
+
+    always @(rst) begin
+        if (rst === 1'b0 && rst_was_high) begin
+            $fdisplay(log_file, "sample time_ns=%0.3f", $realtime);
+            $fflush(log_file);
+        end
+        rst_was_high = (rst === 1'b1);
     end
 
 endmodule

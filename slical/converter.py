@@ -7,13 +7,13 @@ corner itself in build/converter.
 
 import argparse
 import os
+import resource
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from slical import measure
+from slical import measure, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "converter.sp"
@@ -58,11 +58,11 @@ def schedule(parameters):
     return [(start + n * period, level) for n, level in enumerate(levels)]
 
 
-def prepare(folder, header, cells):
+def prepare(folder, header, cells, top_level, calibrate_only, deck_text):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(cells + "\n" + (ROOT / "spice" / "slical.spice").read_text())
-    shutil.copy(DECK, folder / "converter.sp")
+    (folder / "header.spice").write_text(header + f"\n.param calibrate_only={int(calibrate_only)}\n")
+    (folder / "cells.spice").write_text(cells + "\n" + top_level)
+    (folder / "converter.sp").write_text(deck_text)
     if not VVP.exists():
         raise measure.MeasureError(f"{VVP.relative_to(ROOT)} is missing: run make rtl first")
     link = folder / "sequencer_cosim.vvp"
@@ -72,61 +72,93 @@ def prepare(folder, header, cells):
 
 
 def simulate(folder, environment):
-    done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = done.stdout
-    (folder / "converter.log").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "converter.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, env=environment,
+                              stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (folder / "converter.log").read_text()
     bad = NGSPICE_ERRORS.search(text)
     if done.returncode != 0 or bad:
         reason = bad[0].strip() if bad else f"exit code {done.returncode}"
         raise measure.MeasureError(f"ngspice failed ({reason}); see {folder / 'converter.log'}")
     if "Transient op" in text:
         raise measure.MeasureError("the operating point converged only through ngspice's transient fallback")
-    return text
+    cpu_minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    return text, cpu_minutes
 
 
-def figures(folder, log_text, deck_text):
+def figures(folder, log_text, deck_text, predicted, calibrate_only):
+    """The run's figures, and the (input, code) pairs of its conversions."""
     events = measure.parse_sequencer_log((folder / "sequencer.log").read_text())
+    measure.decisions(log_text)
+    result = {"cal_cycles": events["cal_cycles"]}
+    result |= {f"term{bit}": events["terms"][bit] for bit in measure.TERM_BITS}
+    if predicted is not None:
+        result["term_error"] = measure.term_error(events["terms"], predicted)
+    if calibrate_only:
+        return result, []
     inputs = schedule(deck_parameters(deck_text))
     pairs = measure.pair_codes(events["samples"], events["codes"], inputs, len(inputs))
     measures = measure.ngspice_measures(log_text)
-    result = {
-        "cal_cycles": events["cal_cycles"],
-        "dc_error_lsb": measure.dc_error([volts for volts, _ in pairs], [code for _, code in pairs]),
-        "idda_ua": measure.mean_current_ua(measures, "idda_avg"),
-        "iref_ua": measure.mean_current_ua(measures, "iref_avg"),
-    }
-    result |= {f"term{bit}": events["terms"][bit] for bit in measure.TERM_BITS}
+    result["dc_error_lsb"] = measure.dc_error([volts for volts, _ in pairs], [code for _, code in pairs])
+    result["idda_ua"] = measure.mean_current_ua(measures, "idda_avg")
+    result["iref_ua"] = measure.mean_current_ua(measures, "iref_avg")
     return result, pairs
+
+
+def has_mismatch(header):
+    """True when the header loads the kit's mismatch models, whose draws the netlist cannot show."""
+    return "_mismatch" in header
+
+
+def run(folder, header, cells, environment, calibrate_only=False, deck_text=None):
+    """Simulate the converter in folder and return its figures and conversions."""
+    deck_text = deck_text or DECK.read_text()
+    units = netlist.mim_units(cells)
+    predicted = None if has_mismatch(header) else measure.predicted_terms(units, units)
+    prepare(folder, header, cells, (ROOT / "spice" / "slical.spice").read_text(), calibrate_only, deck_text)
+    if "SPICE_USERINIT_DIR" not in environment:
+        spice_init(folder)
+    log_text, cpu_minutes = simulate(folder, environment)
+    result, pairs = figures(folder, log_text, deck_text, predicted, calibrate_only)
+    result["cpu_minutes"] = cpu_minutes
+    return result, pairs
+
+
+def report(result, pairs):
+    for volts, code in pairs:
+        print(f"input {volts:+.3f} V gives code {code}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def schematic_cells(spice_folder):
+    return "\n".join((Path(spice_folder) / f"{cell}.spice").read_text() for cell in LEAF_CELLS)
 
 
 def main(argv=None):
     arguments = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     arguments.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/converter)")
+    arguments.add_argument("--spice", default=ROOT / "spice", help="folder of the leaf cells for a run by hand")
+    arguments.add_argument("--calibrate-only", action="store_true", help="stop after calibration")
     options = arguments.parse_args(argv)
 
     environment = dict(os.environ)
-    if "SIGNOFF_HEADER" in environment:
-        header = Path(environment["SIGNOFF_HEADER"]).read_text()
-        cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(options.folder or environment["SIGNOFF_DIR"]) / "converter"
-    else:
-        header = typical_header()
-        cells = "\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in LEAF_CELLS)
-        folder = Path(options.folder or ROOT / "build" / "converter")
     try:
-        prepare(folder, header, cells)
-        if "SPICE_USERINIT_DIR" not in environment:
-            spice_init(folder)
-        log_text = simulate(folder, environment)
-        result, pairs = figures(folder, log_text, DECK.read_text())
-    except (measure.MeasureError, OSError) as error:
+        if "SIGNOFF_HEADER" in environment:
+            header = Path(environment["SIGNOFF_HEADER"]).read_text()
+            cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
+            folder = Path(options.folder or environment["SIGNOFF_DIR"]) / "converter"
+        else:
+            header = typical_header()
+            cells = schematic_cells(options.spice)
+            folder = Path(options.folder or ROOT / "build" / "converter")
+        result, pairs = run(folder, header, cells, environment, options.calibrate_only)
+    except (measure.MeasureError, netlist.NetlistError, OSError) as error:
         print(f"converter: {error}", file=sys.stderr)
         return 1
-    for volts, code in pairs:
-        print(f"input {volts:+.3f} V gives code {code}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    report(result, pairs)
     return 0
 
 

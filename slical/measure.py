@@ -127,3 +127,70 @@ def mean_current_ua(measures, name):
         raise MeasureError(f"the measure {name} failed")
     # A source's branch current is negative when it delivers current.
     return -value * 1e6
+
+
+def bit_slot_errors(units):
+    """Each calibrated bit's excess in units over what its slot swaps it against.
+
+    In bit k's slot the precharge holds bits k-1..0, bt and bs high and the search starts with
+    bit k and b4 high, so the top plate moves by C_k - (C_k-1 + .. + C_5) - (C_3 + .. + C_0) - C_t
+    - C_s, which is zero for an exact binary array with a 16-unit shift capacitor.
+    """
+    try:
+        lower = {k: sum(units[f"p{i}"] for i in range(5, k)) for k in TERM_BITS}
+        fixed = sum(units[f"p{i}"] for i in range(4)) + units["pt"] + units["ps"]
+        return {k: units[f"p{k}"] - lower[k] - fixed for k in TERM_BITS}
+    except KeyError as missing:
+        raise MeasureError(f"the array has no plate {missing}") from None
+
+
+def predicted_terms(units_p, units_n):
+    """Stored terms in 1/32 LSB that arrays with these weights give, without rounding.
+
+    One unit of excess on both sides moves the difference of the top plates by one LSB, so
+    R_k = 16 (e_P + e_N); then E_9 = R_9 / 2 and E_k = (R_k - sum of the higher terms) / 2.
+    """
+    errors_p, errors_n = bit_slot_errors(units_p), bit_slot_errors(units_n)
+    terms = {}
+    for k in TERM_BITS:
+        residue = 16.0 * (errors_p[k] + errors_n[k])
+        terms[k] = (residue - sum(terms.values())) / 2
+    return terms
+
+
+def term_error(terms, predicted):
+    """Largest distance of the stored terms from the predicted ones, in 1/32 LSB."""
+    missing = [bit for bit in TERM_BITS if bit not in terms or bit not in predicted]
+    if missing:
+        raise MeasureError(f"no term for bits {missing}")
+    return max(abs(terms[bit] - predicted[bit]) for bit in TERM_BITS)
+
+
+def decisions(text):
+    """{edge: volts} from the run's 'decision N V' lines, which must be numbered 1, 2, 3 ..."""
+    found = {}
+    for number, volts in re.findall(r"(?m)^decision (\S+) (\S+)\s*$", text):
+        try:
+            found[int(number)] = float(volts)
+        except ValueError:
+            raise MeasureError(f"decision line {number} {volts} is not understood") from None
+    if not found:
+        raise MeasureError("the run printed no decision voltages")
+    if sorted(found) != list(range(1, len(found) + 1)):
+        raise MeasureError("the decision voltages are not numbered 1 to N")
+    return found
+
+
+def decision_change(reference, other):
+    """(largest change in LSB, edges whose sign differs) between two runs' decision voltages.
+
+    Only edges where either run is farther than a tenth of an LSB from zero count for the sign,
+    since the latch decides those by its own offset and noise.
+    """
+    if sorted(reference) != sorted(other):
+        raise MeasureError(f"the runs have {len(reference)} and {len(other)} decisions")
+    lsb = 2.0 / 1024
+    largest = max(abs(reference[edge] - other[edge]) for edge in reference) / lsb
+    flipped = [edge for edge in reference
+               if reference[edge] * other[edge] < 0 and max(abs(reference[edge]), abs(other[edge])) > 0.1 * lsb]
+    return largest, flipped

@@ -66,6 +66,38 @@ xs plate vg vin vssa sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd=
 xw plate vssa cparasitic c={cw}
 .ends cdac_bit
 
+* two-input NAND for the driver enables
+.subckt cdac_nand vdda vssa a b out wp=0.6u wn=0.6u
+xpa out a vdda vdda sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xpb out b vdda vdda sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xna out a mid vssa sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+xnb mid b vssa vssa sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+.ends cdac_nand
+
+* reset gate booster: rg follows vcmt + vdda while on is high and sits at vssa otherwise
+* The capacitor recharges to vdda between resets and is stacked on vcmt when rst rises, so the
+* reset switch gets the full supply as Vgs at mid-rail and no device sees much more than vdda.
+.subckt cdac_boost vdda vssa vcmt on onb rg
+xcap bt bb cap_cmim w=12u l=12u ; about 220 fF, nine times the rg load
+xrecharge vdda rg bt bt sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbottomoff bb onb vssa vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbottomon vcmt rg bb vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbottomearly vcmt on bb vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds bb while rg rises
+xpass rg pg bt bt sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpgoff pg on vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xpgon pg on bb vssa sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xpghold pg rg bb vssa sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+
+* discharge, cascoded because rg sits above the supply
+xcascode rg vdda rc vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdischarge rc onb vssa vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* wiring
+xwbt bt vssa cparasitic c=2f
+xwbb bb vssa cparasitic c=2f
+xwrg rg vssa cparasitic c=3f
+.ends cdac_boost
+
 .subckt cdac vdda vssa vrefp vrefn vcmt vin vg rst smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt bs cal top
 
 * array
@@ -83,11 +115,19 @@ xat top pt cdac_c1
 xac top cal cdac_c1
 xas top ps cdac_c16
 
-* driver enables: two inverters after the input so that the drivers turn on a little after
-* the bootstrapped switches turn off
+* driver enables
+* The drivers wait for smp low and for vg below the trip of an inverter built from the
+* sampling switch's own NMOS, so they turn on only once every switch is off, whatever VIN and
+* the plate level. The trip sits near VTN (0.35 to 0.47 V over the corners).
 xis1 vdda vssa smp smpn cdac_inv
-xis2 vdda vssa smpn enb cdac_inv wp=4u wn=2u
-xis3 vdda vssa enb en cdac_inv wp=2u wn=1u
+xvgclamp vg vdda vgsense vssa sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u ; keeps vin + vdda off the sense gate
+xvgn vglow vgsense vssa vssa sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; sets the trip with xvgp
+xvgp vglow vgsense vdda vdda sg13_lv_pmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u ; weak, pulls the trip down to VTN
+xready vdda vssa smpn vglow ready cdac_nand
+xis2 vdda vssa ready en cdac_inv wp=2u wn=1u
+xis3 vdda vssa en enb cdac_inv wp=4u wn=2u
+xwvg vgsense vssa cparasitic c=1f
+xwvl vglow vssa cparasitic c=1f
 xwe1 enb vssa cparasitic c=10f
 xwe2 en vssa cparasitic c=10f
 
@@ -112,11 +152,17 @@ xdbs vrefp vrefn vdda vssa bsn vdda vssa ps cdac_drv wp=0.8u wn=0.3u
 xwbs ps vssa cparasitic c=4f
 
 * top-plate reset to vcmt
-* about 1 kOhm at ss_cold with 0.68 V of gate drive; L = 0.2 um trims the leakage at ff_hot
-* when the top plate dips below ground at full scale
+* A narrow switch on a boosted gate. The reset loop must settle within 3 ns a time constant at
+* ss_hot, and the same switch, off while the top plate is below ground in the first decision of
+* a full-scale input, must leak less than 0.1 LSB at ff_hot. With its gate at vdda the switch
+* needs about 10 um for the loop at ss_cold and leaks five times as much as this one. A stacked
+* pair leaks as much as one switch of the same resistance, and the gate's fall leaves its middle
+* node below ground to refill from the top plate. With vcmt + vdda on the gate, 3 um gives
+* 0.42 kOhm at ss_hot and 0.39 kOhm at ss_cold.
 xir1 vdda vssa rst rstn cdac_inv
-xir2 vdda vssa rstn rstg cdac_inv
-xr top rstg vcmt vssa sg13_lv_nmos w=3u l=0.2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xir2 vdda vssa rstn rston cdac_inv
+xrb vdda vssa vcmt rston rstn rg cdac_boost
+xr top rg vcmt vssa sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * top-plate wiring and the comparator's input
 xwt top vssa cparasitic c=40f

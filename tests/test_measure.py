@@ -119,3 +119,71 @@ def test_deck_parameters_read_spice_suffixes():
     assert converter.schedule(found) == [(pytest.approx(1500.0), -0.83), (pytest.approx(1750.0), 0.5)]
     with pytest.raises(measure.MeasureError, match="no parameter"):
         converter.schedule({"inputs": 1.0})
+
+
+def test_predicted_terms_of_a_heavy_bit9():
+    from slical import netlist
+    units = netlist.mim_units((Path(__file__).parent.parent / "spice" / "cdac.spice").read_text())
+    assert measure.predicted_terms(units, units) == {9: 0, 8: 0, 7: 0, 6: 0, 5: 0}
+    heavy = dict(units, p9=units["p9"] + 1)
+    assert measure.predicted_terms(heavy, heavy) == {9: 16, 8: -8, 7: -4, 6: -2, 5: -1}
+    # one side alone moves the plates' difference half as far
+    assert measure.predicted_terms(heavy, units)[9] == 8
+
+
+def test_predicted_terms_sign_follows_the_bit():
+    units = {f"p{k}": 2 ** k for k in range(10)} | {"pt": 1, "ps": 16}
+    # bit 7 two units light: ideal weights of the 1022-unit array are 511, 255.5 and 127.75
+    light = dict(units, p7=units["p7"] - 2)
+    assert measure.predicted_terms(light, light) == {9: 32, 8: 16, 7: -56, 6: 4, 5: 2}
+    shift = dict(units, ps=17)
+    assert all(term < 0 for term in measure.predicted_terms(shift, shift).values())
+
+
+def test_predicted_terms_refuse_a_missing_plate():
+    units = {f"p{k}": 2 ** k for k in range(10)} | {"pt": 1}
+    with pytest.raises(measure.MeasureError, match="no plate"):
+        measure.predicted_terms(units, units)
+
+
+def test_term_error_picks_the_worst_in_either_order():
+    predicted = {9: 16, 8: -8, 7: -4, 6: -2, 5: -1}
+    first = predicted | {9: 21, 5: 1}
+    last = predicted | {9: 18, 5: -6}
+    assert measure.term_error(first, predicted) == 5
+    assert measure.term_error(last, predicted) == 5
+    assert measure.term_error(predicted, predicted) == 0
+    with pytest.raises(measure.MeasureError, match="no term"):
+        measure.term_error({9: 0}, predicted)
+
+
+def test_decisions_and_their_change():
+    lsb = 2.0 / 1024
+    reference = measure.decisions("decision 1 0.0100\ndecision 2 -0.0020\ndecision 3 0.00001\n")
+    assert reference == {1: 0.01, 2: -0.002, 3: 0.00001}
+    other = {1: 0.01 + 3 * lsb, 2: 0.002, 3: -0.00001}
+    largest, flipped = measure.decision_change(reference, other)
+    assert largest == pytest.approx(3.0)
+    assert flipped == [2]
+    assert measure.decision_change(other, reference)[1] == [2]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no decision"),
+    ("decision 1 0.01\ndecision 3 0.02\n", "numbered"),
+    ("decision 1 -\n", "not understood"),
+])
+def test_decisions_refuse_garbled_runs(text, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.decisions(text)
+
+
+def test_decision_change_refuses_unequal_runs():
+    with pytest.raises(measure.MeasureError, match="decisions"):
+        measure.decision_change({1: 0.1}, {1: 0.1, 2: 0.2})
+
+
+def test_mismatch_header_is_recognised():
+    from slical import converter
+    assert not converter.has_mismatch(converter.typical_header())
+    assert converter.has_mismatch(".lib models/cornerMOSlv.lib mos_tt_mismatch\n")

@@ -148,7 +148,7 @@ module tb_sequencer;
     end
 
     task automatic check_reset_values();
-        if (rst !== 1'b1 || smp !== 1'b1 || dp !== 12'd0 || dn !== 12'hfff || cal !== 5'd16 ||
+        if (rst !== 1'b0 || smp !== 1'b1 || dp !== 12'd0 || dn !== 12'hfff || cal !== 5'd16 ||
             code !== 10'd0 || valid !== 1'b0 || cal_done !== 1'b0 || terms !== 50'd0)
             fail($sformatf("outputs in reset are %b", outputs()));
     endtask

@@ -1,0 +1,105 @@
+"""Capacitor array weights read from a SPICE netlist of the cdac cell."""
+
+import re
+from collections import defaultdict
+
+UNIT_SIZE_UM = (1.2, 1.2)
+PLATES = ("p9", "p8", "p7", "p6", "p5", "p4", "p3", "p2", "p1", "p0", "pt", "ps")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.lower())
+    if not match:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments removed."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("the netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """name -> (ports, [instance token lists]) for every .subckt in the text."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            ports = [token for token in tokens[2:] if "=" not in token]
+            current = (tokens[1].lower(), ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(".ends without .subckt")
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            current[2].append(tokens)
+    if current is not None:
+        raise NetlistError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+def split_instance(tokens):
+    """(nodes, model, parameters) of an instance line 'xname n1 n2 ... model k=v ...'."""
+    positional = [token for token in tokens[1:] if "=" not in token]
+    parameters = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
+    if not positional:
+        raise NetlistError(f"instance {tokens[0]} names no subcircuit")
+    return positional[:-1], positional[-1].lower(), parameters
+
+
+def mim_units(text, cell="cdac"):
+    """Units of cap_cmim between the cell's top plate and each bottom-plate net, flattened.
+
+    Returns {net: units} for nets inside the cell, named as the cell names them. Every unit must
+    have the drawn unit size, so that a count is a capacitance ratio.
+    """
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    units = defaultdict(int)
+
+    def walk(name, mapping, path, depth):
+        if depth > 20:
+            raise NetlistError(f"subcircuit {name} nests too deep")
+        for tokens in cells[name][1]:
+            nodes, model, parameters = split_instance(tokens)
+            nodes = [mapping.get(node.lower(), f"{path}{node.lower()}") for node in nodes]
+            if model == "cap_cmim":
+                if "top" not in nodes:
+                    continue
+                size = tuple(number(parameters.get(key, "0")) * 1e6 for key in ("w", "l"))
+                if any(abs(got - want) > 1e-6 for got, want in zip(size, UNIT_SIZE_UM)):
+                    raise NetlistError(f"{path}{tokens[0]} on the top plate is not a unit ({size[0]:g} x {size[1]:g} um)")
+                units[nodes[1] if nodes[0] == "top" else nodes[0]] += 1
+            elif model in cells:
+                inner_ports = cells[model][0]
+                if len(inner_ports) != len(nodes):
+                    raise NetlistError(f"{tokens[0]} gives {len(nodes)} nodes to {model}, which has {len(inner_ports)}")
+                walk(model, {port.lower(): node for port, node in zip(inner_ports, nodes)},
+                     f"{path}{tokens[0].lower()}.", depth + 1)
+
+    # the cell's own nets keep their names, inner ones get their instance path
+    walk(cell, {}, "", 0)
+    missing = [plate for plate in PLATES if plate not in units]
+    if missing:
+        raise NetlistError(f"no unit capacitors found on {', '.join(missing)} of {cell}")
+    return dict(units)
