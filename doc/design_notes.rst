@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each note is a failure met while designing, with its cause and its fix.
+Each note is a failure met while designing, with its cause and its fix. Every figure here is from
+the schematic. Figures of the fixed design come from the benches named in the README at the corner
+given; figures of a rejected circuit come from runs of the same bench on a copy that is not kept.
 
 Unit capacitor
 --------------
@@ -113,7 +115,7 @@ Driver enables
 The drivers' enables followed smp through two inverters and raced the bootstrap's fall of vg. In
 the sampling bench at ss_hot they drew 13 fC from a 1.0 V input after the enable. They now wait
 for smp low and for vg below the trip of an inverter built from the sampling switch's own NMOS
-(0.35 to 0.47 V over the corners), which draws 0.02 fC.
+(0.35 to 0.47 V over the corners), and the input gives 0.02 fC (sampling_track, ss_hot).
 
 Comparator offset bench
 -----------------------
@@ -177,3 +179,8 @@ Reset at time zero in Icarus
 A variable initialiser on rst_n gives no falling edge at time zero, so the asynchronous reset never
 fired and the flip-flops stayed unknown. The bench now drives rst_n from its initial block. In
 ngspice the shim's first value does reset the sequencer.
+
+Sampling instant at time zero
+-----------------------------
+Once rst was low in reset, Icarus saw its first value (unknown to low) as a falling edge, and the
+sequencer wrapper logged a sampling instant at 0 ns. The wrapper now logs only a fall from high.

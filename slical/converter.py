@@ -91,7 +91,6 @@ def simulate(folder, environment):
 def figures(folder, log_text, deck_text, predicted, calibrate_only):
     """The run's figures, and the (input, code) pairs of its conversions."""
     events = measure.parse_sequencer_log((folder / "sequencer.log").read_text())
-    measure.decisions(log_text)
     result = {"cal_cycles": events["cal_cycles"]}
     result |= {f"term{bit}": events["terms"][bit] for bit in measure.TERM_BITS}
     if predicted is not None:
