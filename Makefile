@@ -40,10 +40,15 @@ deps:
 converter: deps rtl
 	python3 -m slical.converter
 
-# One extra unit across bit 9 on each side must calibrate to E_9 = +16 (typical, by hand)
+# Known-answer run at typical, by hand: the bench of the known_answer rows
 known-answer: deps rtl
 	python3 -m slical.known_answer
 
 # Decision voltages of the converter deck with its fast settings against the slow ones (typical)
 step-check: deps rtl
 	python3 -m slical.step_check
+
+# Each block's shortest bench and the converter at the crossings of the locked corners
+.PHONY: crossings
+crossings: deps rtl
+	python3 -m slical.crossings

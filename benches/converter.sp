@@ -73,8 +73,8 @@ vrstn rstn_s 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
 
 * converter
 xadc vdda 0 vrefp vrefn vcmt inp inn clk rst smp
-+ dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + c4 c3 c2 c1 c0 dec slical
 
 * sequencer: the RTL in Icarus, bridged with 100 ps edges
@@ -82,8 +82,8 @@ xadc vdda 0 vrefp vrefn vcmt inp inn clk rst smp
 ain [dec rstn_s clk] [dec_d rstn_d clk_d] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 aseq [dec_d rstn_d clk_d]
-+ [rst_d smp_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
-+ dn11_d dn10_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d c4_d c3_d c2_d
++ [rst_d smp_d dp13_d dp12_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++ dn13_d dn12_d dn11_d dn10_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d c4_d c3_d c2_d
 + c1_d c0_d cal_done_d valid_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d
 + code2_d code1_d code0_d term49 term48 term47 term46 term45 term44 term43 term42 term41
 + term40 term39 term38 term37 term36 term35 term34 term33 term32 term31 term30 term29 term28
@@ -92,10 +92,10 @@ aseq [dec_d rstn_d clk_d]
 + term0]
 + sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["sequencer_cosim.vvp"] delay=100p
-aout [rst_d smp_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
-+ dn11_d dn10_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d c4_d c3_d c2_d
+aout [rst_d smp_d dp13_d dp12_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++ dn13_d dn12_d dn11_d dn10_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d c4_d c3_d c2_d
 + c1_d c0_d]
-+ [rst smp dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn11 dn10 dn9 dn8 dn7 dn6 dn5
++ [rst smp dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5
 + dn4 dn3 dn2 dn1 dn0 c4 c3 c2 c1 c0] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 

@@ -80,8 +80,8 @@ rns ns_s ns 100
 * both sides with their bootstraps, the comparator on the top plates
 xbp vdda 0 inp smp vgp bootstrap
 xbn vdda 0 inn smp vgn bootstrap
-xdp vdda 0 vrefp vrefn vcmt inp vgp rst smp p9 p8 plow plow plow p4 plow plow plow plow plow ps calp topp cdac
-xdn vdda 0 vrefp vrefn vcmt inn vgn rst smp n9 n8 nlow nlow nlow n4 nlow nlow nlow nlow nlow ns caln topn cdac
+xdp vdda 0 vrefp vrefn vcmt inp vgp rst smp p9 p8 plow plow plow p4 plow plow plow plow plow ps vdda 0 calp topp cdac
+xdn vdda 0 vrefp vrefn vcmt inn vgn rst smp n9 n8 nlow nlow nlow n4 nlow nlow nlow nlow nlow ns 0 vdda caln topn cdac
 xcmp vdda 0 vrefp topp topn clk dec comparator
 
 * next stage of dec: a minimum inverter and its wire

@@ -1,7 +1,8 @@
 // After reset the sequencer calibrates the capacitor array in six 12-cycle slots (the offset, then
 // bits 9 to 5), each a two-cycle precharge and a 10-step search over 32 x b4..b0 + cal, and keeps one
 // signed error word per bit in 1/32 LSB. It then converts continuously, 12 cycles a code, while the cal
-// code subtracts the summed errors of the bits kept so far. valid pulses for one cycle with each new code.
+// code and the two coarse units subtract the summed errors of the bits kept so far. valid pulses for one
+// cycle with each new code.
 
 module sequencer (
     input  logic        clk,
@@ -9,8 +10,8 @@ module sequencer (
     input  logic        dec,
     output logic        rst,
     output logic        smp,
-    output logic [11:0] dp,
-    output logic [11:0] dn,
+    output logic [13:0] dp,
+    output logic [13:0] dn,
     output logic [4:0]  cal,
     output logic [9:0]  code,
     output logic        valid,
@@ -24,6 +25,13 @@ module sequencer (
     localparam logic [3:0] LAST_CYCLE   = 4'd11;
 
     localparam int SUM_BITS = 14;
+
+    // dp and dn are {qb, qa, bs, bt, b9..b0}; the coarse units rest with qa up and qb down on P
+    localparam logic [1:0] COARSE_REST = 2'b01;
+    localparam logic [1:0] COARSE_DOWN = 2'b00;
+    localparam logic [1:0] COARSE_UP   = 2'b11;
+    localparam logic signed [SUM_BITS-1:0] SUM_LOW  = -47;
+    localparam logic signed [SUM_BITS-1:0] SUM_HIGH = 48;
 
     // Reset synchroniser
     logic [1:0] sync;
@@ -48,12 +56,21 @@ module sequencer (
         return words[(k - 5) * 10 +: 10];
     endfunction
 
-    function automatic logic [4:0] cal_code(input logic signed [SUM_BITS-1:0] correction);
-        logic signed [SUM_BITS-1:0] value;
-        value = SUM_BITS'(16) - correction;
-        if (value < 0)       return 5'd0;
-        else if (value > 31) return 5'd31;
-        else                 return value[4:0];
+    // Correction of a running sum S in 1/32 LSB: {qb, qa, cal code}
+    // The coarse units take q = (S + 15) >>> 5, so the remainder r = S - 32q runs from -15 to +16
+    // and the cal code 16 - r always fits in five bits. Sums beyond the range are clipped.
+    function automatic logic [6:0] correction(input logic signed [SUM_BITS-1:0] sum_in);
+        logic signed [SUM_BITS-1:0] clipped;
+        logic signed [SUM_BITS-1:0] coarse;
+        logic signed [SUM_BITS-1:0] remainder;
+        logic signed [SUM_BITS-1:0] code_value;
+        logic [1:0]                 units;
+        clipped    = (sum_in < SUM_LOW) ? SUM_LOW : (sum_in > SUM_HIGH) ? SUM_HIGH : sum_in;
+        coarse     = (clipped + SUM_BITS'(15)) >>> 5;
+        remainder  = clipped - (coarse <<< 5);
+        code_value = SUM_BITS'(16) - remainder;
+        units      = (coarse > 0) ? COARSE_DOWN : (coarse < 0) ? COARSE_UP : COARSE_REST;
+        return {units, code_value[4:0]};
     endfunction
 
     // E_k = (R_k - sum of the higher terms) / 2, rounded to nearest with halves going up
@@ -68,23 +85,23 @@ module sequencer (
         else                  return half[9:0];
     endfunction
 
-    function automatic logic [11:0] precharge_pattern(input logic [2:0] s);
+    function automatic logic [13:0] precharge_pattern(input logic [2:0] s);
         logic [9:0] bits;
-        if (s == SLOT_OFFSET) return {1'b1, 1'b0, 10'b00000_10000};
+        if (s == SLOT_OFFSET) return {COARSE_REST, 1'b1, 1'b0, 10'b00000_10000};
         bits = (10'd1 << (10 - s)) - 10'd1;
-        return {1'b1, 1'b1, bits};
+        return {COARSE_REST, 1'b1, 1'b1, bits};
     endfunction
 
-    function automatic logic [11:0] search_pattern(input logic [2:0] s);
-        if (s == SLOT_OFFSET) return {1'b1, 1'b0, 10'b00000_10000};
-        return {1'b0, 1'b0, (10'd1 << (10 - s)) | 10'b00000_10000};
+    function automatic logic [13:0] search_pattern(input logic [2:0] s);
+        if (s == SLOT_OFFSET) return {COARSE_REST, 1'b1, 1'b0, 10'b00000_10000};
+        return {COARSE_REST, 1'b0, 1'b0, (10'd1 << (10 - s)) | 10'b00000_10000};
     endfunction
 
     // Next state
     logic [2:0]                 slot_next;
     logic [3:0]                 cycle_next;
     logic                       smp_next;
-    logic [11:0]                dp_next;
+    logic [13:0]                dp_next;
     logic [4:0]                 cal_next;
     logic [9:0]                 code_next;
     logic                       valid_next;
@@ -100,8 +117,8 @@ module sequencer (
     logic [9:0]                 tested;
     logic signed [9:0]          term_now;
     logic signed [9:0]          term_following;
-    logic [4:0]                 cal_kept;
-    logic [4:0]                 cal_dropped;
+    logic [6:0]                 correction_kept;
+    logic [6:0]                 correction_dropped;
     logic signed [9:0]          new_term_kept;
     logic signed [9:0]          new_term_dropped;
     logic signed [9:0]          new_term;
@@ -126,8 +143,8 @@ module sequencer (
     end
 
     // Both outcomes are prepared from registered values so that dec only steers a multiplexer
-    assign cal_kept    = cal_code(sum + SUM_BITS'(term_now) + SUM_BITS'(term_following));
-    assign cal_dropped = cal_code(sum + SUM_BITS'(term_following));
+    assign correction_kept    = correction(sum + SUM_BITS'(term_now) + SUM_BITS'(term_following));
+    assign correction_dropped = correction(sum + SUM_BITS'(term_following));
 
     assign new_term_kept    = error_term(offset_result, {trial[9:1], 1'b1}, sum);
     assign new_term_dropped = error_term(offset_result, {trial[9:1], 1'b0}, sum);
@@ -164,7 +181,7 @@ module sequencer (
                         (slot >= 3'd5)      ? SLOT_CONVERT : slot + 3'd1;
             if (slot_next == SLOT_CONVERT) begin
                 smp_next = 1'b1;
-                dp_next  = 12'd0;
+                dp_next  = {COARSE_REST, 12'd0};
                 cal_next = 5'd16;
             end else begin
                 smp_next = 1'b0;
@@ -175,8 +192,8 @@ module sequencer (
             // Start of the search
             smp_next = 1'b0;
             if (converting) begin
-                dp_next  = {2'b00, 10'b10000_00000};
-                cal_next = cal_code(SUM_BITS'(term(terms, 9)));
+                {dp_next[13:12], cal_next} = correction(SUM_BITS'(term(terms, 9)));
+                dp_next[11:0] = {2'b00, 10'b10000_00000};
                 sum_next = '0;
             end else begin
                 dp_next  = search_pattern(slot);
@@ -185,8 +202,8 @@ module sequencer (
         end else if (cycle >= 4'd2) begin
             // One successive-approximation step
             if (converting) begin
-                dp_next[9:0] = trial_next;
-                cal_next     = dec ? cal_dropped : cal_kept;
+                dp_next[9:0]              = trial_next;
+                {dp_next[13:12], cal_next} = dec ? correction_dropped : correction_kept;
                 if (!dec) sum_next = sum + SUM_BITS'(term_now);
             end else begin
                 dp_next[4:0] = trial_next[9:5];
@@ -202,7 +219,7 @@ module sequencer (
             cycle         <= LAST_CYCLE;
             reset_phase   <= 1'b0;
             smp           <= 1'b1;
-            dp            <= 12'd0;
+            dp            <= {COARSE_REST, 12'd0};
             cal           <= 5'd16;
             code          <= 10'd0;
             valid         <= 1'b0;

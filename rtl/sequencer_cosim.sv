@@ -7,7 +7,8 @@
 // d_cosim instance lists each port most significant bit first.
 module sequencer_cosim (
     input  logic [2:0]  in,            // {dec, rst_n, clk}
-    output logic [30:0] drive,         // {rst, smp, dp[11:0], dn[11:0], cal[4:0]}
+    output logic [15:0] drive_p,       // {rst, smp, dp[13:0]}
+    output logic [18:0] drive_n,       // {dn[13:0], cal[4:0]}
     output logic [11:0] status,        // {cal_done, valid, code[9:0]}
     output logic [29:0] terms_upper,   // {E_9, E_8, E_7}
     output logic [19:0] terms_lower    // {E_6, E_5}
@@ -15,7 +16,7 @@ module sequencer_cosim (
 
     logic        clk, rst_n, dec;
     logic        rst, smp, valid, cal_done;
-    logic [11:0] dp, dn;
+    logic [13:0] dp, dn;
     logic [4:0]  cal;
     logic [9:0]  code;
     logic [49:0] terms;
@@ -24,7 +25,8 @@ module sequencer_cosim (
 
     sequencer core (.*);
 
-    assign drive       = {rst, smp, dp, dn, cal};
+    assign drive_p     = {rst, smp, dp};
+    assign drive_n     = {dn, cal};
     assign status      = {cal_done, valid, code};
     assign terms_upper = terms[49:20];
     assign terms_lower = terms[19:0];

@@ -88,7 +88,7 @@ def simulate(folder, environment):
     return text, cpu_minutes
 
 
-def figures(folder, log_text, deck_text, predicted, calibrate_only):
+def figures(folder, log_text, deck_text, predicted, calibrate_only, fit_line=True):
     """The run's figures, and the (input, code) pairs of its conversions."""
     events = measure.parse_sequencer_log((folder / "sequencer.log").read_text())
     result = {"cal_cycles": events["cal_cycles"]}
@@ -100,7 +100,8 @@ def figures(folder, log_text, deck_text, predicted, calibrate_only):
     inputs = schedule(deck_parameters(deck_text))
     pairs = measure.pair_codes(events["samples"], events["codes"], inputs, len(inputs))
     measures = measure.ngspice_measures(log_text)
-    result["dc_error_lsb"] = measure.dc_error([volts for volts, _ in pairs], [code for _, code in pairs])
+    if fit_line:
+        result["dc_error_lsb"] = measure.dc_error([volts for volts, _ in pairs], [code for _, code in pairs])
     result["idda_ua"] = measure.mean_current_ua(measures, "idda_avg")
     result["iref_ua"] = measure.mean_current_ua(measures, "iref_avg")
     return result, pairs
@@ -111,8 +112,11 @@ def has_mismatch(header):
     return "_mismatch" in header
 
 
-def run(folder, header, cells, environment, calibrate_only=False, deck_text=None):
-    """Simulate the converter in folder and return its figures and conversions."""
+def run(folder, header, cells, environment, calibrate_only=False, deck_text=None, fit_line=True):
+    """Simulate the converter in folder and return its figures and conversions.
+
+    fit_line=False leaves out dc_error_lsb, for a deck with fewer than three inputs.
+    """
     deck_text = deck_text or DECK.read_text()
     units = netlist.mim_units(cells)
     predicted = None if has_mismatch(header) else measure.predicted_terms(units, units)
@@ -120,7 +124,7 @@ def run(folder, header, cells, environment, calibrate_only=False, deck_text=None
     if "SPICE_USERINIT_DIR" not in environment:
         spice_init(folder)
     log_text, cpu_minutes = simulate(folder, environment)
-    result, pairs = figures(folder, log_text, deck_text, predicted, calibrate_only)
+    result, pairs = figures(folder, log_text, deck_text, predicted, calibrate_only, fit_line)
     result["cpu_minutes"] = cpu_minutes
     return result, pairs
 

@@ -1,58 +1,85 @@
-"""Known-answer calibration: one extra unit across bit 9's plate on each side must read E_9 = +16.
+"""Known-answer converter run: two extra units across bit 9's plate on each side.
 
-The patch is applied to a copy of spice/ in the run folder, the converter calibrates at typical,
-and the stored E_9 is compared with the term that the unpatched array's own capacitances predict.
+Calibration must store E_9 = +32 above the term that the array's own capacitances predict, so the
+coarse units carry q = +1, and the inputs at the centres of codes 510 and 513 must convert exactly
+three codes apart. Under signoff the corner and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 """
 
 import argparse
 import os
-import shutil
-import subprocess
+import re
 import sys
 from pathlib import Path
 
 from slical import converter, measure, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
-PATCH = ROOT / "tests" / "cases" / "known_answer_bit9.patch"
-EXPECTED = 16
-TOLERANCE = 2
+EXTRA_UNITS = 2
+CODES = (510, 513)
+
+# Two conversions instead of six: the run ends four conversion periods early
+SETTINGS = {
+    "inputs": "2",
+    "vd1": f"{(CODES[0] + 0.5) / 512 - 1:.6f}",
+    "vd2": f"{(CODES[1] + 0.5) / 512 - 1:.6f}",
+    "tall": "2.15e-06",
+    "tlast": "2.125e-06",
+}
 
 
-def patched_copy(folder):
-    copy = folder / "project"
-    shutil.rmtree(copy, ignore_errors=True)
-    shutil.copytree(ROOT / "spice", copy / "spice")
-    done = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if done.returncode != 0:
-        raise measure.MeasureError(f"the known-answer patch does not apply:\n{done.stdout}")
-    return copy / "spice"
+def with_extra_units(cells, count=EXTRA_UNITS):
+    """The cells with count unit capacitors added between top and p9 inside cdac."""
+    lines = cells.splitlines()
+    for index, line in enumerate(lines):
+        if re.match(r"(?i)\.subckt\s+cdac\s", line):
+            break
+    else:
+        raise netlist.NetlistError("the netlist has no subcircuit cdac")
+    end = index + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    extra = [f"xknown{n} top p9 cap_cmim w=1.2u l=1.2u" for n in range(1, count + 1)]
+    return "\n".join(lines[:end] + extra + lines[end:]) + "\n"
+
+
+def known_deck(text):
+    """The converter deck with the two code-centre inputs and a shorter run."""
+    for name, value in SETTINGS.items():
+        text, found = re.subn(rf"(?mi)^\.param {name}=\S+$", f".param {name}={value}", text)
+        if found != 1:
+            raise measure.MeasureError(f"the converter deck has no single .param {name}")
+    return text
 
 
 def main(argv=None):
     arguments = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    arguments.add_argument("--folder", default=ROOT / "build" / "known_answer")
+    arguments.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/known_answer)")
     options = arguments.parse_args(argv)
-    folder = Path(options.folder)
 
+    environment = dict(os.environ)
     try:
-        spice = patched_copy(folder)
-        own = netlist.mim_units((ROOT / "spice" / "cdac.spice").read_text())
+        if "SIGNOFF_HEADER" in environment:
+            header = Path(environment["SIGNOFF_HEADER"]).read_text()
+            cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
+            folder = Path(options.folder or environment["SIGNOFF_DIR"]) / "known_answer"
+        else:
+            header = converter.typical_header()
+            cells = converter.schematic_cells(ROOT / "spice")
+            folder = Path(options.folder or ROOT / "build" / "known_answer")
+        own = netlist.mim_units(cells)
         baseline = measure.predicted_terms(own, own)[9]
-        result, _ = converter.run(folder / "run", converter.typical_header(), converter.schematic_cells(spice),
-                                  dict(os.environ), calibrate_only=True)
+        result, pairs = converter.run(folder, header, with_extra_units(cells), environment,
+                                      deck_text=known_deck(converter.DECK.read_text()), fit_line=False)
+        if len(pairs) != len(CODES):
+            raise measure.MeasureError(f"the run converted {len(pairs)} inputs, not {len(CODES)}")
     except (measure.MeasureError, netlist.NetlistError, OSError) as error:
         print(f"known answer: {error}", file=sys.stderr)
         return 1
 
-    converter.report(result, [])
-    shift = result["term9"] - baseline
-    met = abs(shift - EXPECTED) <= TOLERANCE
-    print(f"term9_shift = {shift:g}")
-    print(f"known answer: E_9 reads {shift:+g} above the array's own {baseline:g}, "
-          f"{'within' if met else 'outside'} {EXPECTED:+d} +/- {TOLERANCE}")
-    return 0 if met else 1
+    converter.report(result, pairs)
+    print(f"term9_shift = {result['term9'] - baseline:g}")
+    print(f"code_step = {pairs[1][1] - pairs[0][1]}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import re
 from collections import defaultdict
 
 UNIT_SIZE_UM = (1.2, 1.2)
-PLATES = ("p9", "p8", "p7", "p6", "p5", "p4", "p3", "p2", "p1", "p0", "pt", "ps")
+PLATES = ("p9", "p8", "p7", "p6", "p5", "p4", "p3", "p2", "p1", "p0", "pt", "ps", "pqa", "pqb")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 

@@ -66,6 +66,13 @@ xs plate vg vin vssa sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd=
 xw plate vssa cparasitic c={cw}
 .ends cdac_bit
 
+* a plate that is never sampled, so its driver is always enabled (bs, qa, qb)
+.subckt cdac_held vdda vssa vrefp vrefn b plate wp=0.6u wn=0.3u cw=1f
+xi vdda vssa b bn cdac_inv
+xd vrefp vrefn vdda vssa bn vdda vssa plate cdac_drv wp={wp} wn={wn}
+xw plate vssa cparasitic c={cw}
+.ends cdac_held
+
 * two-input NAND for the driver enables
 .subckt cdac_nand vdda vssa a b out wp=0.6u wn=0.6u
 xpa out a vdda vdda sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
@@ -98,7 +105,7 @@ xwbb bb vssa cparasitic c=2f
 xwrg rg vssa cparasitic c=3f
 .ends cdac_boost
 
-.subckt cdac vdda vssa vrefp vrefn vcmt vin vg rst smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt bs cal top
+.subckt cdac vdda vssa vrefp vrefn vcmt vin vg rst smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt bs qa qb cal top
 
 * array
 xa9 top p9 cdac_c512
@@ -114,6 +121,8 @@ xa0 top p0 cdac_c1
 xat top pt cdac_c1
 xac top cal cdac_c1
 xas top ps cdac_c16
+xaqa top pqa cdac_c1
+xaqb top pqb cdac_c1
 
 * driver enables
 * The drivers wait for smp low and for vg below the trip of an inverter built from the
@@ -146,10 +155,11 @@ xb1 vdda vssa vrefp vrefn vin vg en enb b1 p1 cdac_bit wp=0.6u wn=0.3u ws=0.3u c
 xb0 vdda vssa vrefp vrefn vin vg en enb b0 p0 cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
 xbt vdda vssa vrefp vrefn vin vg en enb bt pt cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
 
-* shift capacitor: never sampled, so its driver is always enabled
-xibs vdda vssa bs bsn cdac_inv
-xdbs vrefp vrefn vdda vssa bsn vdda vssa ps cdac_drv wp=0.8u wn=0.3u
-xwbs ps vssa cparasitic c=4f
+* shift capacitor and the two coarse correction units: never sampled, always driven
+* bs moves 16 units once a slot, so it gets a little more drive than the single units
+xbs vdda vssa vrefp vrefn bs ps cdac_held wp=0.8u wn=0.3u cw=4f
+xqa vdda vssa vrefp vrefn qa pqa cdac_held
+xqb vdda vssa vrefp vrefn qb pqb cdac_held
 
 * top-plate reset to vcmt
 * A narrow switch on a boosted gate. The reset loop must settle within 3 ns a time constant at

@@ -29,6 +29,8 @@ x1 top p1 unit
 x0 top p0 unit
 xt top pt unit
 xs top ps pair
+xqa top pqa unit
+xqb pqb top unit
 xother p9 p8 unit
 xbig vdd 0 cap_cmim w=30u l=30u
 .ends cdac
@@ -37,7 +39,8 @@ xbig vdd 0 cap_cmim w=30u l=30u
 
 def test_units_of_the_array():
     units = netlist.mim_units((ROOT / "spice" / "cdac.spice").read_text())
-    assert {plate: units[plate] for plate in ("p9", "p5", "p0", "pt", "ps")} == {"p9": 512, "p5": 32, "p0": 1, "pt": 1, "ps": 16}
+    assert {plate: units[plate] for plate in ("p9", "p5", "p0", "pt", "ps", "pqa", "pqb")} == {
+        "p9": 512, "p5": 32, "p0": 1, "pt": 1, "ps": 16, "pqa": 1, "pqb": 1}
 
 
 def test_units_flatten_the_tree():

@@ -16,7 +16,7 @@ module tb_sequencer;
     logic        rst_n;
     logic        dec = 1'b0;
     logic        rst, smp, valid, cal_done;
-    logic [11:0] dp, dn;
+    logic [13:0] dp, dn;
     logic [4:0]  cal;
     logic [9:0]  code;
     logic [49:0] terms;
@@ -34,9 +34,12 @@ module tb_sequencer;
     endtask
 
     // Capacitor array
-    // Weights are in units, [0..9] bits 9..0 by index, 10 bt, 11 bs, 12 the cal unit.
-    real weight_p [13];
-    real weight_n [13];
+    // Weights are in units, [0..9] bits 9..0 by index, 10 bt, 11 bs, 12 the cal unit, 13 qa, 14 qb.
+    localparam int PLATES = 15;
+    localparam logic [13:0] AT_REST = 14'b01_00_0000000000;
+
+    real weight_p [PLATES];
+    real weight_n [PLATES];
     real parasitic = 30.0;
     real vin_p = 0.5;
     real vin_n = 0.5;
@@ -44,10 +47,11 @@ module tb_sequencer;
     real noise = 0.0;
     integer noise_seed = 1;
 
-    function automatic real plate(input int index, input logic [11:0] pattern, input logic [4:0] cal_code,
+    function automatic real plate(input int index, input logic [13:0] pattern, input logic [4:0] cal_code,
                                   input bit negative, input logic sampling, input real vin);
         if (index == 12) return negative ? (32 - cal_code) * VREF / 32.0 : cal_code * VREF / 32.0;
         if (index == 11) return pattern[11] ? VREF : 0.0;
+        if (index >= 13) return pattern[index - 1] ? VREF : 0.0;
         if (sampling) return vin;
         return pattern[index] ? VREF : 0.0;
     endfunction
@@ -60,7 +64,7 @@ module tb_sequencer;
         total_n = parasitic;
         driven_p = 0.0;
         driven_n = 0.0;
-        for (int i = 0; i < 13; i++) begin
+        for (int i = 0; i < PLATES; i++) begin
             total_p += weight_p[i];
             total_n += weight_n[i];
             driven_p += weight_p[i] * plate(i, dp, cal, 1'b0, smp, vin_p);
@@ -92,8 +96,10 @@ module tb_sequencer;
         weight_n[10] = 1.0;
         weight_p[11] = 16.0;
         weight_n[11] = 16.0;
-        weight_p[12] = 1.0;
-        weight_n[12] = 1.0;
+        for (int i = 12; i < PLATES; i++) begin
+            weight_p[i] = 1.0;
+            weight_n[i] = 1.0;
+        end
         offset = 0.0;
         noise = 0.0;
     endtask
@@ -103,7 +109,7 @@ module tb_sequencer;
         integer draw;
         draw = seed;
         ideal_array();
-        for (int i = 0; i < 13; i++) begin
+        for (int i = 0; i < PLATES; i++) begin
             weight_p[i] += sigma_unit * $sqrt(weight_p[i]) * $dist_normal(draw, 0, 1000000) / 1.0e6;
             weight_n[i] += sigma_unit * $sqrt(weight_n[i]) * $dist_normal(draw, 0, 1000000) / 1.0e6;
         end
@@ -115,12 +121,12 @@ module tb_sequencer;
     // Output checks
     logic checking = 1'b0;
 
-    function automatic logic [92:0] outputs();
+    function automatic logic [96:0] outputs();
         return {rst, smp, dp, dn, cal, code, valid, cal_done, terms};
     endfunction
 
     always @(posedge clk or negedge clk) if (checking) begin
-        logic [92:0] snapshot;
+        logic [96:0] snapshot;
         #1 snapshot = outputs();
         if ($isunknown(snapshot)) begin
             unknown_outputs++;
@@ -148,7 +154,7 @@ module tb_sequencer;
     end
 
     task automatic check_reset_values();
-        if (rst !== 1'b0 || smp !== 1'b1 || dp !== 12'd0 || dn !== 12'hfff || cal !== 5'd16 ||
+        if (rst !== 1'b0 || smp !== 1'b1 || dp !== AT_REST || dn !== ~AT_REST || cal !== 5'd16 ||
             code !== 10'd0 || valid !== 1'b0 || cal_done !== 1'b0 || terms !== 50'd0)
             fail($sformatf("outputs in reset are %b", outputs()));
     endtask
@@ -263,22 +269,22 @@ module tb_sequencer;
 
     // The same array converted by a plain SAR with the cal code left at 16
     function automatic int uncalibrated_code(input real differential);
-        logic [11:0] pattern;
+        logic [13:0] pattern;
         real         sample_p, sample_n, held_p, held_n, now_p, now_n;
         sample_p = 0.5 + differential / 2.0;
         sample_n = 0.5 - differential / 2.0;
         held_p = 0.0;
         held_n = 0.0;
-        for (int i = 0; i < 13; i++) begin
-            held_p += weight_p[i] * plate(i, 12'h000, 5'd16, 1'b0, 1'b1, sample_p);
-            held_n += weight_n[i] * plate(i, 12'hfff, 5'd16, 1'b1, 1'b1, sample_n);
+        for (int i = 0; i < PLATES; i++) begin
+            held_p += weight_p[i] * plate(i, AT_REST, 5'd16, 1'b0, 1'b1, sample_p);
+            held_n += weight_n[i] * plate(i, ~AT_REST, 5'd16, 1'b1, 1'b1, sample_n);
         end
-        pattern = 12'd0;
+        pattern = AT_REST;
         for (int j = 9; j >= 0; j--) begin
             pattern[j] = 1'b1;
             now_p = 0.0;
             now_n = 0.0;
-            for (int i = 0; i < 13; i++) begin
+            for (int i = 0; i < PLATES; i++) begin
                 now_p += weight_p[i] * plate(i, pattern, 5'd16, 1'b0, 1'b0, sample_p);
                 now_n += weight_n[i] * plate(i, ~pattern, 5'd16, 1'b1, 1'b0, sample_n);
             end
@@ -294,9 +300,52 @@ module tb_sequencer;
         dnl = histogram_dnl();
     endtask
 
+    real dnl_calibrated, dnl_uncalibrated;
+
+    // Correction split
+    // The coarse units and the cal code together must stand for the clipped sum, in 1/32 LSB
+    task automatic check_correction(input int sum);
+        logic [6:0] word;
+        int         clipped, coarse, represented;
+        word = dut.correction(14'(sum));
+        clipped = (sum < -47) ? -47 : (sum > 48) ? 48 : sum;
+        case (word[6:5])
+            2'b01:   coarse = 0;
+            2'b00:   coarse = 1;
+            2'b11:   coarse = -1;
+            default: coarse = 99;
+        endcase
+        represented = 32 * coarse + 16 - int'(word[4:0]);
+        if (represented != clipped)
+            fail($sformatf("sum %0d gives coarse units %b and cal code %0d", sum, word[6:5], word[4:0]));
+    endtask
+
+    // Two units across bit 9's plate on each side
+    // The term is near 32 times the extra units, so the coarse units carry the correction, and the
+    // centres of codes 510 and 513 must still convert three codes apart.
+    task automatic known_answer(input int extra);
+        int  low, high;
+        real units;
+        units = extra;
+        ideal_array();
+        weight_p[9] += units;
+        weight_n[9] += units;
+        calibrate();
+        $display("bit 9 %+0d units: %s", extra, term_list());
+        if (term(9) < 16 * extra - 2 || term(9) > 16 * extra + 2)
+            fail($sformatf("bit 9 %+0d units: E9 = %0d, not %0d +/- 2", extra, term(9), 16 * extra));
+        wait_conversion_start();
+        convert(510.5 / 512.0 - 1.0, low);
+        convert(513.5 / 512.0 - 1.0, high);
+        $display("bit 9 %+0d units: codes %0d and %0d", extra, low, high);
+        if (high - low != 3) fail($sformatf("bit 9 %+0d units: codes %0d and %0d", extra, low, high));
+        ramp_dnl(dnl_calibrated);
+        $display("bit 9 %+0d units: dnl_calibrated = %0.3f LSB", extra, dnl_calibrated);
+        if (dnl_calibrated > 0.3) fail($sformatf("bit 9 %+0d units: calibrated DNL above 0.3 LSB", extra));
+    endtask
+
     // Cases
     int  reference [5];
-    real dnl_calibrated, dnl_uncalibrated;
 
     initial begin
         int result;
@@ -356,6 +405,11 @@ module tb_sequencer;
                  dnl_calibrated, dnl_uncalibrated);
         if (dnl_calibrated > 0.3) fail("heavy bit 9: calibrated DNL above 0.3 LSB");
         if (dnl_uncalibrated < 0.8) fail("heavy bit 9: the uncalibrated ramp does not show the heavy bit");
+
+        // Correction split and the coarse units
+        for (int sum = -60; sum <= 60; sum++) check_correction(sum);
+        known_answer(2);
+        known_answer(-2);
 
         // Random arrays at 2 % unit mismatch and 3 mV comparator offset
         for (int seed = 0; seed < 3; seed++) begin

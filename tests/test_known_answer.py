@@ -1,0 +1,41 @@
+import pytest
+
+from slical import known_answer, measure, netlist
+
+CELLS = """.subckt other a b
+.ends other
+.subckt cdac vdda vssa top
++ b9 b8
+xa9 top p9 cdac_c512
+.ends cdac
+"""
+
+DECK = """.param inputs=6
+.param vd1=-0.83
+.param vd2=-0.52
+.param tall=3.15e-06
+.param tlast=3.125e-06
+"""
+
+
+def test_extra_units_go_inside_cdac_after_its_ports():
+    lines = known_answer.with_extra_units(CELLS).splitlines()
+    assert lines[4:6] == ["xknown1 top p9 cap_cmim w=1.2u l=1.2u", "xknown2 top p9 cap_cmim w=1.2u l=1.2u"]
+    assert lines[3] == "+ b9 b8" and lines[6] == "xa9 top p9 cdac_c512"
+
+
+def test_extra_units_need_the_cell():
+    with pytest.raises(netlist.NetlistError, match="no subcircuit cdac"):
+        known_answer.with_extra_units(CELLS.replace("cdac", "cdac2"))
+
+
+def test_deck_converts_the_two_code_centres():
+    text = known_answer.known_deck(DECK)
+    assert ".param inputs=2" in text
+    assert ".param vd1=-0.002930" in text and ".param vd2=0.002930" in text
+    assert ".param tall=2.15e-06" in text and "-0.52" not in text
+
+
+def test_deck_without_a_parameter_fails():
+    with pytest.raises(measure.MeasureError, match="tlast"):
+        known_answer.known_deck(DECK.replace(".param tlast=3.125e-06\n", ""))
