@@ -7,7 +7,7 @@ DRC := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 LVS := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 BUILD := build
 
-.PHONY: all test signoff unit-check
+.PHONY: all test signoff unit-check layout array-check
 
 all: build
 
@@ -27,11 +27,27 @@ unit-check:
 	  echo "$$cell: DRC clean, LVS match"; \
 	done
 
+# One cdac side: the capacitor array over the switch row, written to build/layout/cdac.gds
+layout:
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl > magic.log 2>&1
+	test -s $(BUILD)/layout/cdac.gds
+
+# The capacitor array alone through the kit's DRC and LVS
+array-check:
+	rm -rf $(BUILD)/array && mkdir -p $(BUILD)/array
+	cd $(BUILD)/array && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac_array.tcl > magic.log 2>&1
+	$(DRC) --path=$(BUILD)/array/cdac_array.gds --topcell=cdac_array --run_dir=$(BUILD)/array/drc --no_density > $(BUILD)/array/drc.log 2>&1
+	grep -q "No DRC violations" $(BUILD)/array/drc.log || { echo "cdac_array: DRC errors"; exit 1; }
+	$(LVS) --layout=$(BUILD)/array/cdac_array.gds --netlist=layout/cdac_array.cdl --topcell=cdac_array --run_dir=$(BUILD)/array/lvs > $(BUILD)/array/lvs.log 2>&1
+	grep -q "Netlists match" $(BUILD)/array/lvs.log || { echo "cdac_array: LVS mismatch"; exit 1; }
+	@echo "cdac_array: DRC clean, LVS match"
+
 # Sequencer for d_cosim, its self-checking bench and the cosim smoke run
 include mk/rtl.mk
 
 .PHONY: build deps converter known-answer step-check
-build: rtl
+build: rtl layout
 
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -52,3 +68,8 @@ step-check: deps rtl
 .PHONY: crossings
 crossings: deps rtl
 	python3 -m slical.crossings
+
+# Picture of the drawn cdac for the README (doc/figures/cdac_layout.png)
+.PHONY: layout-plot
+layout-plot: layout
+	$(PYTHON_EXE) slical/layout_plot.py $(BUILD)/layout/cdac.gds doc/figures/cdac_layout.png

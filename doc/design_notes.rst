@@ -184,3 +184,19 @@ Sampling instant at time zero
 -----------------------------
 Once rst was low in reset, Icarus saw its first value (unknown to low) as a falling edge, and the
 sequencer wrapper logged a sampling instant at 0 ns. The wrapper now logs only a fall from high.
+
+Plate coupling in the drawn array
+---------------------------------
+The first drawing of the capacitor array (``layout/cdac_array.tcl``) put the 13 spare sites in the
+middle columns as dummy units on vssa and the TopMetal2 bus over a gap between live rows. In
+``signoff extract`` every unit couples about 0.27 fF to the top plate besides its MIM, mostly from
+the TopMetal1 over its own plate, and Magic also counts fringe to top plate metal up to 8 µm away
+(``sidehalo 8``). A unit next to a spare's vssa TopMetal1, at the end of a column's strip or under
+the bus therefore extracted a few aF away from the others, and the middle columns, where all of
+these met, left bit 5 at −0.08 unit against the whole columns (its limit is 0.019 unit).
+
+The spare sites now keep their plate on vssa but have no MIM, and the top plate's TopMetal1 runs on
+over them. Whole rows of them lie inside the ring and under the bus, so every unit sees the same top
+plate wiring around it. Every live site also has the same via stack and Metal3 bar, whatever its
+track. Measured against the whole columns, bit 9 is now at −0.22 unit (the edge columns beside the
+ring), and every other net is within its share of 0.3 unit.

@@ -141,8 +141,8 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
        row.
      - hides a broken calibration path
      - A known-answer run adds units across bit 9 and must read the known term.
-     - ``make known-answer`` (one unit, E_9 = +16); the CI row of DR-22 is not built
-     - partly
+     - known_answer_term and known_answer_codes at tt (final form in DR-22)
+     - yes
    * - DR-16
      - A full-scale step between samples kicks a top plate above VDDA before the reset pulls it
        back.
@@ -188,11 +188,12 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
      - Without mismatch no run drives the coarse units, so a wrong correction path passes.
      - hides a broken correction path
      - Known-answer bench with two units across bit 9, codes 510 and 513 differ by exactly 3.
-     - known-answer row at tt
-     - no
+     - known_answer_term and known_answer_codes at tt; the sequencer bench with two units more
+       and two units less on bit 9
+     - yes
    * - DR-23
      - No nearest-multiple rounding of the correction fits the cal code's span at both ends.
      - minor
      - q = (S + 15) >>> 5 after S is clipped to -47..+48.
      - sequencer bench over every S from -60 to +60
-     - no
+     - yes

@@ -38,6 +38,35 @@ def spice_init(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+UNIT_DECK = """unit capacitor
+.include header.spice
+xunit a 0 cap_cmim w=1.2u l=1.2u
+va a 0 dc 0 ac 1
+.control
+ac lin 1 1meg 1meg
+let farads = abs(imag(i(va))) / (2 * pi * 1e6)
+print farads
+.endc
+.end
+"""
+
+
+def unit_capacitance(header, folder, environment):
+    """One unit's capacitance in farads at the header's corner, from a small ngspice run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "unit.sp").write_text(UNIT_DECK)
+    if "SPICE_USERINIT_DIR" not in environment:
+        spice_init(folder)
+    done = subprocess.run(["ngspice", "-b", "unit.sp"], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "unit.log").write_text(done.stdout)
+    match = re.search(r"(?m)^farads\s*=\s*(\S+)", done.stdout)
+    if done.returncode != 0 or not match:
+        raise measure.MeasureError(f"the unit capacitor run failed; see {folder / 'unit.log'}")
+    return float(match[1])
+
+
 def deck_parameters(text):
     """The deck's plain numeric .param values."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -118,8 +147,10 @@ def run(folder, header, cells, environment, calibrate_only=False, deck_text=None
     fit_line=False leaves out dc_error_lsb, for a deck with fewer than three inputs.
     """
     deck_text = deck_text or DECK.read_text()
-    units = netlist.mim_units(cells)
-    predicted = None if has_mismatch(header) else measure.predicted_terms(units, units)
+    predicted = None
+    if not has_mismatch(header):
+        weights = netlist.plate_weights(cells, unit_capacitance(header, folder / "unit", environment))
+        predicted = measure.predicted_terms(weights, weights)
     prepare(folder, header, cells, (ROOT / "spice" / "slical.spice").read_text(), calibrate_only, deck_text)
     if "SPICE_USERINIT_DIR" not in environment:
         spice_init(folder)

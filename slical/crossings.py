@@ -71,9 +71,12 @@ def simulate(bench, corner, folder):
                "--samples", "0", "-j", "1", "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / f"{bench}_{corner}.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise CrossingError(f"{bench} at {corner}: signoff sim exited with {done.returncode}")
-    return figures(done.stdout, bench, corner)
+    # signoff sim also exits non-zero when a row that is still pending prints no figure, so a
+    # run counts as failed when its figures are missing
+    try:
+        return figures(done.stdout, bench, corner)
+    except CrossingError as error:
+        raise CrossingError(f"{error} (signoff sim exited with {done.returncode})") from None
 
 
 def main(argv=None):

@@ -27,8 +27,19 @@ SETTINGS = {
 }
 
 
-def with_extra_units(cells, count=EXTRA_UNITS):
-    """The cells with count unit capacitors added between top and p9 inside cdac."""
+def unit_wiring(cells):
+    """Mean wiring capacitance of one array unit to the top plate, in farads (zero on the schematic)."""
+    units = netlist.mim_units(cells)
+    couplings = netlist.top_couplings(cells)
+    return sum(couplings.get(net, 0.0) for net in units) / sum(units.values())
+
+
+def with_extra_units(cells, count=EXTRA_UNITS, wiring=0.0):
+    """The cells with count unit capacitors added between top and p9 inside cdac.
+
+    On an extracted array each extra unit also gets the mean wiring of the drawn units, so that it
+    weighs exactly as much as one of them.
+    """
     lines = cells.splitlines()
     for index, line in enumerate(lines):
         if re.match(r"(?i)\.subckt\s+cdac\s", line):
@@ -39,6 +50,8 @@ def with_extra_units(cells, count=EXTRA_UNITS):
     while end < len(lines) and lines[end].startswith("+"):
         end += 1
     extra = [f"xknown{n} top p9 cap_cmim w=1.2u l=1.2u" for n in range(1, count + 1)]
+    if wiring > 0:
+        extra += [f"cknown{n} top p9 {wiring:.6e}" for n in range(1, count + 1)]
     return "\n".join(lines[:end] + extra + lines[end:]) + "\n"
 
 
@@ -66,9 +79,9 @@ def main(argv=None):
             header = converter.typical_header()
             cells = converter.schematic_cells(ROOT / "spice")
             folder = Path(options.folder or ROOT / "build" / "known_answer")
-        own = netlist.mim_units(cells)
+        own = netlist.plate_weights(cells, converter.unit_capacitance(header, folder / "unit", environment))
         baseline = measure.predicted_terms(own, own)[9]
-        result, pairs = converter.run(folder, header, with_extra_units(cells), environment,
+        result, pairs = converter.run(folder, header, with_extra_units(cells, wiring=unit_wiring(cells)), environment,
                                       deck_text=known_deck(converter.DECK.read_text()), fit_line=False)
         if len(pairs) != len(CODES):
             raise measure.MeasureError(f"the run converted {len(pairs)} inputs, not {len(CODES)}")

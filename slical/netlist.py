@@ -36,7 +36,7 @@ def logical_lines(text):
 
 
 def subcircuits(text):
-    """name -> (ports, [instance token lists]) for every .subckt in the text."""
+    """name -> (ports, [instance and capacitor token lists]) for every .subckt in the text."""
     found = {}
     current = None
     for line in logical_lines(text):
@@ -50,7 +50,7 @@ def subcircuits(text):
                 raise NetlistError(".ends without .subckt")
             found[current[0]] = (current[1], current[2])
             current = None
-        elif current is not None and keyword.startswith("x"):
+        elif current is not None and keyword[0] in "xc":
             current[2].append(tokens)
     if current is not None:
         raise NetlistError(f"subcircuit {current[0]} has no .ends")
@@ -81,6 +81,8 @@ def mim_units(text, cell="cdac"):
         if depth > 20:
             raise NetlistError(f"subcircuit {name} nests too deep")
         for tokens in cells[name][1]:
+            if not tokens[0].lower().startswith("x"):
+                continue
             nodes, model, parameters = split_instance(tokens)
             nodes = [mapping.get(node.lower(), f"{path}{node.lower()}") for node in nodes]
             if model == "cap_cmim":
@@ -103,3 +105,34 @@ def mim_units(text, cell="cdac"):
     if missing:
         raise NetlistError(f"no unit capacitors found on {', '.join(missing)} of {cell}")
     return dict(units)
+
+
+def top_couplings(text, cell="cdac"):
+    """Plain capacitors between the cell's top plate and each other net, in farads.
+
+    These are the extracted wiring capacitances. Instances such as the kit's cparasitic, the
+    schematic's estimated wire loads, are not counted.
+    """
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    found = defaultdict(float)
+    for tokens in cells[cell][1]:
+        if not tokens[0].lower().startswith("c"):
+            continue
+        if len(tokens) < 4:
+            raise NetlistError(f"capacitor {tokens[0]} has no value")
+        first, second = tokens[1].lower(), tokens[2].lower()
+        if first == second or "top" not in (first, second):
+            continue
+        found[second if first == "top" else first] += number(tokens[3].split("=")[-1])
+    return dict(found)
+
+
+def plate_weights(text, unit_farads, cell="cdac"):
+    """Each bottom-plate net's capacitance to the top plate in units: its MIM units plus strays."""
+    if not unit_farads > 0:
+        raise NetlistError(f"a unit of {unit_farads} F is not a capacitance")
+    units = mim_units(text, cell)
+    strays = top_couplings(text, cell)
+    return {net: count + strays.get(net, 0.0) / unit_farads for net, count in units.items()}

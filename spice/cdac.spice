@@ -58,19 +58,17 @@ xn1 plate bn mn vssa sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd=
 xn2 mn en vrefn vssa sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
 .ends cdac_drv
 
-* one switched plate: input inverter, driver, sampling switch, plate wiring
-.subckt cdac_bit vdda vssa vrefp vrefn vin vg en enb b plate wp=0.6u wn=0.3u ws=0.3u cw=1f
+* one switched plate: input inverter, driver, sampling switch
+.subckt cdac_bit vdda vssa vrefp vrefn vin vg en enb b plate wp=0.6u wn=0.3u ws=0.3u
 xi vdda vssa b bn cdac_inv
 xd vrefp vrefn vdda vssa bn en enb plate cdac_drv wp={wp} wn={wn}
 xs plate vg vin vssa sg13_lv_nmos w={ws} l=0.13u ad={ws*0.34u} as={ws*0.34u} pd={2*ws+0.68u} ps={2*ws+0.68u}
-xw plate vssa cparasitic c={cw}
 .ends cdac_bit
 
 * a plate that is never sampled, so its driver is always enabled (bs, qa, qb)
-.subckt cdac_held vdda vssa vrefp vrefn b plate wp=0.6u wn=0.3u cw=1f
+.subckt cdac_held vdda vssa vrefp vrefn b plate wp=0.6u wn=0.3u
 xi vdda vssa b bn cdac_inv
 xd vrefp vrefn vdda vssa bn vdda vssa plate cdac_drv wp={wp} wn={wn}
-xw plate vssa cparasitic c={cw}
 .ends cdac_held
 
 * two-input NAND for the driver enables
@@ -99,10 +97,6 @@ xpghold pg rg bb vssa sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.
 xcascode rg vdda rc vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xdischarge rc onb vssa vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* wiring
-xwbt bt vssa cparasitic c=2f
-xwbb bb vssa cparasitic c=2f
-xwrg rg vssa cparasitic c=3f
 .ends cdac_boost
 
 .subckt cdac vdda vssa vrefp vrefn vcmt vin vg rst smp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt bs qa qb cal top
@@ -135,29 +129,25 @@ xvgp vglow vgsense vdda vdda sg13_lv_pmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u p
 xready vdda vssa smpn vglow ready cdac_nand
 xis2 vdda vssa ready en cdac_inv wp=2u wn=1u
 xis3 vdda vssa en enb cdac_inv wp=4u wn=2u
-xwvg vgsense vssa cparasitic c=1f
-xwvl vglow vssa cparasitic c=1f
-xwe1 enb vssa cparasitic c=10f
-xwe2 en vssa cparasitic c=10f
 
 * switched plates
 * drivers settle the MSB step to 0.25 LSB in 8 ns at ss_hot; width halves with the bit
 * down to minimum size; sampling switch widths follow the bootstrap's load table
-xb9 vdda vssa vrefp vrefn vin vg en enb b9 p9 cdac_bit wp=12u wn=4u ws=2u cw=60f
-xb8 vdda vssa vrefp vrefn vin vg en enb b8 p8 cdac_bit wp=6u wn=2u ws=1u cw=30f
-xb7 vdda vssa vrefp vrefn vin vg en enb b7 p7 cdac_bit wp=3u wn=1u ws=0.5u cw=15f
-xb6 vdda vssa vrefp vrefn vin vg en enb b6 p6 cdac_bit wp=1.5u wn=0.5u ws=0.3u cw=8f
-xb5 vdda vssa vrefp vrefn vin vg en enb b5 p5 cdac_bit wp=0.8u wn=0.3u ws=0.3u cw=4f
-xb4 vdda vssa vrefp vrefn vin vg en enb b4 p4 cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=2f
-xb3 vdda vssa vrefp vrefn vin vg en enb b3 p3 cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
-xb2 vdda vssa vrefp vrefn vin vg en enb b2 p2 cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
-xb1 vdda vssa vrefp vrefn vin vg en enb b1 p1 cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
-xb0 vdda vssa vrefp vrefn vin vg en enb b0 p0 cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
-xbt vdda vssa vrefp vrefn vin vg en enb bt pt cdac_bit wp=0.6u wn=0.3u ws=0.3u cw=1f
+xb9 vdda vssa vrefp vrefn vin vg en enb b9 p9 cdac_bit wp=12u wn=4u ws=2u
+xb8 vdda vssa vrefp vrefn vin vg en enb b8 p8 cdac_bit wp=6u wn=2u ws=1u
+xb7 vdda vssa vrefp vrefn vin vg en enb b7 p7 cdac_bit wp=3u wn=1u ws=0.5u
+xb6 vdda vssa vrefp vrefn vin vg en enb b6 p6 cdac_bit wp=1.5u wn=0.5u ws=0.3u
+xb5 vdda vssa vrefp vrefn vin vg en enb b5 p5 cdac_bit wp=0.8u wn=0.3u ws=0.3u
+xb4 vdda vssa vrefp vrefn vin vg en enb b4 p4 cdac_bit wp=0.6u wn=0.3u ws=0.3u
+xb3 vdda vssa vrefp vrefn vin vg en enb b3 p3 cdac_bit wp=0.6u wn=0.3u ws=0.3u
+xb2 vdda vssa vrefp vrefn vin vg en enb b2 p2 cdac_bit wp=0.6u wn=0.3u ws=0.3u
+xb1 vdda vssa vrefp vrefn vin vg en enb b1 p1 cdac_bit wp=0.6u wn=0.3u ws=0.3u
+xb0 vdda vssa vrefp vrefn vin vg en enb b0 p0 cdac_bit wp=0.6u wn=0.3u ws=0.3u
+xbt vdda vssa vrefp vrefn vin vg en enb bt pt cdac_bit wp=0.6u wn=0.3u ws=0.3u
 
 * shift capacitor and the two coarse correction units: never sampled, always driven
 * bs moves 16 units once a slot, so it gets a little more drive than the single units
-xbs vdda vssa vrefp vrefn bs ps cdac_held wp=0.8u wn=0.3u cw=4f
+xbs vdda vssa vrefp vrefn bs ps cdac_held wp=0.8u wn=0.3u
 xqa vdda vssa vrefp vrefn qa pqa cdac_held
 xqb vdda vssa vrefp vrefn qb pqb cdac_held
 
@@ -173,8 +163,5 @@ xir1 vdda vssa rst rstn cdac_inv
 xir2 vdda vssa rstn rston cdac_inv
 xrb vdda vssa vcmt rston rstn rg cdac_boost
 xr top rg vcmt vssa sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-
-* top-plate wiring and the comparator's input
-xwt top vssa cparasitic c=40f
 
 .ends cdac

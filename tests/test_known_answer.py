@@ -39,3 +39,14 @@ def test_deck_converts_the_two_code_centres():
 def test_deck_without_a_parameter_fails():
     with pytest.raises(measure.MeasureError, match="tlast"):
         known_answer.known_deck(DECK.replace(".param tlast=3.125e-06\n", ""))
+
+
+def test_extra_units_take_the_drawn_units_wiring():
+    body = [f"x{plate} top {plate} cap_cmim w=1.2u l=1.2u\nc{plate} top {plate} 0.2f" for plate in netlist.PLATES]
+    drawn = ".subckt cdac vdda vssa top\n" + "\n".join(body) + "\nx2 top p9 cap_cmim w=1.2u l=1.2u\nc3 top vssa 50f\n.ends cdac\n"
+    # two units on p9 share 0.2 fF, so the mean over all units is a little under 0.2 fF
+    units = len(netlist.PLATES) + 1
+    assert known_answer.unit_wiring(drawn) == pytest.approx(0.2e-15 * len(netlist.PLATES) / units)
+    lines = known_answer.with_extra_units(drawn, wiring=0.2e-15).splitlines()
+    assert lines.count("cknown1 top p9 2.000000e-16") == 1 and lines.count("cknown2 top p9 2.000000e-16") == 1
+    assert not any(line.startswith("cknown") for line in known_answer.with_extra_units(drawn).splitlines())

@@ -109,6 +109,8 @@ failed is listed in signoff/pending, which also lists the parts not built yet.
 | `make step-check` | the converter deck with its fast settings against the slow ones (tt) |
 | `make logic-bench` | the sequencer's self-checking Icarus bench |
 | `make unit-check` | the unit capacitor and tile through the kit's DRC and LVS |
+| `make layout` | draws one cdac side, the capacitor array over its switch row, into build/layout/cdac.gds with the LVS copy of its schematic |
+| `make array-check` | the capacitor array alone through the kit's DRC and LVS |
 
 CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 684 s and 815 s of wall time in two runs and ended SIGNOFF OPEN both times, with the same figures as the table above. On a 2-core machine the seven converter runs go in four waves, so about 30 minutes is expected there (not measured).
 
