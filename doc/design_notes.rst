@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each note is a failure met while designing, with its cause and its fix. Every figure here is from
-the schematic. Figures of the fixed design come from the benches named in the README at the corner
-given; figures of a rejected circuit come from runs of the same bench on a copy that is not kept.
+Each note is a failure met while designing, with its cause and its fix. Figures are from the
+schematic unless a note names the extracted array. Figures of the fixed design come from the benches
+named in the README at the corner given; figures of a rejected circuit come from runs of the same
+bench on a copy that is not kept.
 
 Unit capacitor
 --------------
@@ -200,3 +201,37 @@ over them. Whole rows of them lie inside the ring and under the bus, so every un
 plate wiring around it. Every live site also has the same via stack and Metal3 bar, whatever its
 track. Measured against the whole columns, bit 9 is now at −0.22 unit (the edge columns beside the
 ring), and every other net is within its share of 0.3 unit.
+
+Drawn plate and booster loads
+-----------------------------
+The first run of the converter rows on the extracted array (``signoff run signoff/slical.toml``)
+failed at ss_cold and ss_hot. At ss_cold the reset residue was 8.3 LSB, the sampled charge error
+8.5 LSB, the MSB step settled to 0.43 LSB and the stored terms sat 13/32 LSB from their prediction.
+Two things had been underestimated in the schematic's wire loads. Each drawn plate carries about
+0.7 times its MIM capacitance again in wiring, mostly to the vssa shield lines and along its tracks
+(p9 about 0.83 pF against the 60 fF estimate), so the sampling switches and the MSB driver were
+slow. The booster's gate node rg and its capacitor's top plate carry 13.5 fF and 7.6 fF, and its
+pass gate pg fell slowly through the 0.3 µm xpgon, whose source rises with bb. For about a
+nanosecond xrecharge, gated by the still low rg, drained the capacitor into vdda, so rg reached
+only 1.25 V at ss_cold instead of about 1.42 V.
+
+Edits of the extracted netlist at ss_cold showed what each change buys in the reset_residue bench:
+a 5 µm reset switch and a larger booster capacitor brought the residue to 0.40 LSB, doubled
+sampling switches to 0.055 LSB, and a 1 µm xpgon to 0.016 LSB with rg at 1.34 V. A weaker
+xrecharge (0.3/0.5 µm) raised rg a little more but left the booster short of charge in the first
+precharge, so it was not kept. The sampling switches are now twice as wide, the drivers of bits 9
+and 8 half as wide again, the reset switch 5 µm, the booster capacitor 16 × 12 µm and xpgon and
+xpghold 1 µm, in the schematic and the drawing alike.
+
+Known answer on the drawn array
+-------------------------------
+On the extracted array the known-answer run first read E_9 only 30.3 above the prediction. The two
+extra units were bare cap_cmim instances, while every drawn unit also has about 0.27 fF of wiring
+to the top plate, so each extra unit weighed 0.9 of a drawn one. The bench now gives each extra
+unit the mean wiring of the drawn units.
+
+Crossings with a pending row
+----------------------------
+The first ``make crossings`` counted every converter run as failed, because ``signoff sim`` exits
+non-zero when a row that is still pending (model_agreement) prints no figure. The runner now judges
+a run by the figures it printed and fails it only when they are missing.

@@ -58,6 +58,17 @@ set row_y [expr {$row_top - $row_height}]
 lassign $row_pin(top) layer x1 y1 x2 y2
 set row_x [expr {$array_top - ($x1 + $x2) / 2.0}]
 
+# cal drops to the bottom edge left of the row, clear of every stub that comes down from the array
+set stubs {}
+foreach net $order {
+    lassign $array_pin($net) layer x1 y1 x2 y2
+    lappend stubs [expr {($x1 + $x2) / 2.0}]
+}
+set cal_x [expr {$row_x - 1.0}]
+while {[llength [lmap stub $stubs {expr {abs($stub - $cal_x) < 0.6 ? 1 : [continue]}}]] > 0} {
+    set cal_x [expr {$cal_x - 0.1}]
+}
+
 load cdac -silent
 box values 0 0 0 0
 getcell cdac_array child 0 0 parent 0um 0um
@@ -72,7 +83,7 @@ foreach net $order {
     draw m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.2}]
     cut via2 $x $y
     if {$net eq "cal"} {
-        set x [expr {$row_x - 2.0}]
+        set x $cal_x
         lappend xs $x
         cut via2 $x $y
         draw m2 [expr {$x - 0.1}] $row_y [expr {$x + 0.1}] [expr {$y + 0.15}]

@@ -197,8 +197,16 @@ proc slice {x0 bit plate k wpf wnf nsw wsf held} {
         torail $xg 13.435 vg
         r metal1 [expr {$xpl - 0.105}] 11.8 [expr {$xpl + 0.105}] [expr {$y_sw + 0.1}]
         stack $xpl 12.1 1 3
+
+        # further plate columns of a wide switch join the first on metal2
+        for {set i 3} {$i < $nsw} {incr i 2} {
+            set cx [col $xs $i]
+            r metal1 [expr {$cx - 0.105}] 11.8 [expr {$cx + 0.105}] [expr {$y_sw + 0.1}]
+            via 1 $cx 12.1
+            r metal2 [expr {$xpl - 0.2}] 11.9 [expr {$cx + 0.2}] 12.3
+        }
         set xv [expr {$xpl + 0.75}]
-        r metal1 [expr {[col $xs 0] - 0.105}] 13.7 [expr {$xv + 0.15}] 14.0
+        r metal1 [expr {[col $xs 0] - 0.105}] 13.7 [expr {max($xv + 0.15, [col $xs $nsw] + 0.105)}] 14.0
         for {set i 0} {$i <= $nsw} {incr i 2} {
             set cx [col $xs $i]
             r metal1 [expr {$cx - 0.105}] [expr {$y_sw + $wsf - 0.1}] [expr {$cx + 0.105}] 14.0
@@ -211,12 +219,12 @@ proc slice {x0 bit plate k wpf wnf nsw wsf held} {
 # Slices
 # bit, plate, driver finger pairs, P and N finger widths, switch fingers and their width, held
 set slices {
-    b9 p9 4 3.0 1.0 2 1.0 0
-    b8 p8 2 3.0 1.0 1 1.0 0
-    b7 p7 1 3.0 1.0 1 0.5 0
-    b6 p6 1 1.5 0.5 1 0.3 0
-    b5 p5 1 0.8 0.3 1 0.3 0
-    b4 p4 1 0.6 0.3 1 0.3 0
+    b9 p9 8 3.0 1.0 4 1.0 0
+    b8 p8 4 3.0 1.0 2 1.0 0
+    b7 p7 2 3.0 1.0 1 1.0 0
+    b6 p6 1 3.0 1.0 1 0.6 0
+    b5 p5 1 1.6 0.6 1 0.45 0
+    b4 p4 1 1.2 0.6 1 0.45 0
     b3 p3 1 0.6 0.3 1 0.3 0
     b2 p2 1 0.6 0.3 1 0.3 0
     b1 p1 1 0.6 0.3 1 0.3 0
@@ -391,7 +399,7 @@ cstrip p 41 0.3 {vdda pg} {rston}
 wtap 45 vdda
 cstrip n 41 1.0 {bb vssa rc rg} {rstn rstn vdda}
 cstrip n 49 1.0 {vcmt bb vcmt} {rg rston}
-cstrip n 55 0.3 {pg bb pg} {rston rg}
+cstrip n 55 1.0 {pg bb pg} {rston rg}
 connect 48 rg
 cstrip p 53 0.5 {vdda bti} {rg}
 cstrip p 57 1.0 {bti rg} {pg}
@@ -399,8 +407,8 @@ wtap 61 bti
 connect 60 pg
 
 # reset switch
-cstrip n 61 1.0 {top vcmt top vcmt} {rg rg rg}
-connect 68 vcmt 1
+cstrip n 61 1.0 {top vcmt top vcmt top vcmt} {rg rg rg rg rg}
+connect 72 vcmt 1
 set x [slot 35]
 reach n top $x
 r metal3 [expr {$x - 0.1}] 14.3 [expr {$x + 0.1}] $y_top
@@ -412,7 +420,7 @@ pin top metal3 [expr {$x - 0.1}] [expr {$y_top - 0.3}] [expr {$x + 0.1}] $y_top
 set xt [slot 37]
 set x_cap [expr {$xt + 1.05}]
 box [format %.3fum $x_cap] 1.0um [format %.3fum $x_cap] 1.0um
-magic::gencell sg13g2::cap_cmim cboost w 12 l 12
+magic::gencell sg13g2::cap_cmim cboost w 16 l 12
 reach p bti $xt
 r via2 [expr {$xt - 0.1}] 7.4 [expr {$xt + 0.1}] 7.6
 vvia 3 $xt 7.5
@@ -441,7 +449,7 @@ foreach key [array names span] {
     r metal2 [expr {$lo - 0.15}] [expr {$y - 0.1}] [expr {$hi + 0.15}] [expr {$y + 0.1}]
 }
 
-set x_end [expr {max([slot 68] + 0.3, $x_cap + 13.2)}]
+set x_end [expr {max([slot 72] + 0.3, $x_cap + 17.2)}]
 
 # Taps and wells
 r psd 0.1 0.4 [expr {$x_end - 0.1}] 0.7

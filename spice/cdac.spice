@@ -83,15 +83,15 @@ xnb mid b vssa vssa sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={
 * The capacitor recharges to vdda between resets and is stacked on vcmt when rst rises, so the
 * reset switch gets the full supply as Vgs at mid-rail and no device sees much more than vdda.
 .subckt cdac_boost vdda vssa vcmt on onb rg
-xcap bt bb cap_cmim w=12u l=12u ; about 220 fF, nine times the rg load
+xcap bt bb cap_cmim w=16u l=12u ; about 290 fF, ten times the drawn rg and bt load
 xrecharge vdda rg bt bt sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xbottomoff bb onb vssa vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xbottomon vcmt rg bb vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xbottomearly vcmt on bb vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds bb while rg rises
 xpass rg pg bt bt sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpgoff pg on vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xpgon pg on bb vssa sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xpghold pg rg bb vssa sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xpgon pg on bb vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pg must fall before xrecharge drains bt
+xpghold pg rg bb vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * discharge, cascoded because rg sits above the supply
 xcascode rg vdda rc vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -131,14 +131,16 @@ xis2 vdda vssa ready en cdac_inv wp=2u wn=1u
 xis3 vdda vssa en enb cdac_inv wp=4u wn=2u
 
 * switched plates
-* drivers settle the MSB step to 0.25 LSB in 8 ns at ss_hot; width halves with the bit
-* down to minimum size; sampling switch widths follow the bootstrap's load table
-xb9 vdda vssa vrefp vrefn vin vg en enb b9 p9 cdac_bit wp=12u wn=4u ws=2u
-xb8 vdda vssa vrefp vrefn vin vg en enb b8 p8 cdac_bit wp=6u wn=2u ws=1u
-xb7 vdda vssa vrefp vrefn vin vg en enb b7 p7 cdac_bit wp=3u wn=1u ws=0.5u
-xb6 vdda vssa vrefp vrefn vin vg en enb b6 p6 cdac_bit wp=1.5u wn=0.5u ws=0.3u
-xb5 vdda vssa vrefp vrefn vin vg en enb b5 p5 cdac_bit wp=0.8u wn=0.3u ws=0.3u
-xb4 vdda vssa vrefp vrefn vin vg en enb b4 p4 cdac_bit wp=0.6u wn=0.3u ws=0.3u
+* The drawn plates carry their MIM capacitance again or more in wiring (p9 about 0.8 pF, p4
+* eight times its 38 fF), so the drivers of bits 9 to 4 and the sampling switches are about
+* twice the sizes that the schematic's estimated loads needed. At ss_hot every plate then
+* settles with the MSB step inside 8 ns, where the errors of the first sizes added to 0.34 LSB.
+xb9 vdda vssa vrefp vrefn vin vg en enb b9 p9 cdac_bit wp=24u wn=8u ws=4u
+xb8 vdda vssa vrefp vrefn vin vg en enb b8 p8 cdac_bit wp=12u wn=4u ws=2u
+xb7 vdda vssa vrefp vrefn vin vg en enb b7 p7 cdac_bit wp=6u wn=2u ws=1u
+xb6 vdda vssa vrefp vrefn vin vg en enb b6 p6 cdac_bit wp=3u wn=1u ws=0.6u
+xb5 vdda vssa vrefp vrefn vin vg en enb b5 p5 cdac_bit wp=1.6u wn=0.6u ws=0.45u
+xb4 vdda vssa vrefp vrefn vin vg en enb b4 p4 cdac_bit wp=1.2u wn=0.6u ws=0.45u
 xb3 vdda vssa vrefp vrefn vin vg en enb b3 p3 cdac_bit wp=0.6u wn=0.3u ws=0.3u
 xb2 vdda vssa vrefp vrefn vin vg en enb b2 p2 cdac_bit wp=0.6u wn=0.3u ws=0.3u
 xb1 vdda vssa vrefp vrefn vin vg en enb b1 p1 cdac_bit wp=0.6u wn=0.3u ws=0.3u
@@ -155,13 +157,13 @@ xqb vdda vssa vrefp vrefn qb pqb cdac_held
 * A narrow switch on a boosted gate. The reset loop must settle within 3 ns a time constant at
 * ss_hot, and the same switch, off while the top plate is below ground in the first decision of
 * a full-scale input, must leak less than 0.1 LSB at ff_hot. With its gate at vdda the switch
-* needs about 10 um for the loop at ss_cold and leaks five times as much as this one. A stacked
+* needs about 10 um for the loop at ss_cold and leaks twice as much as this one. A stacked
 * pair leaks as much as one switch of the same resistance, and the gate's fall leaves its middle
-* node below ground to refill from the top plate. With vcmt + vdda on the gate, 3 um gives
-* 0.42 kOhm at ss_hot and 0.39 kOhm at ss_cold.
+* node below ground to refill from the top plate. The gate reaches about vcmt + 0.9 vdda on
+* the drawn booster, and 5 um then settles the loop at ss_cold.
 xir1 vdda vssa rst rstn cdac_inv
 xir2 vdda vssa rstn rston cdac_inv
 xrb vdda vssa vcmt rston rstn rg cdac_boost
-xr top rg vcmt vssa sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xr top rg vcmt vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 .ends cdac
