@@ -235,3 +235,13 @@ Crossings with a pending row
 The first ``make crossings`` counted every converter run as failed, because ``signoff sim`` exits
 non-zero when a row that is still pending (model_agreement) prints no figure. The runner now judges
 a run by the figures it printed and fails it only when they are missing.
+
+Sampling drive at the crossings
+-------------------------------
+``make crossings`` on the extracted array found the reset residue after a full-scale input step
+at 0.066 LSB at ss, -40 C, 1.08 V with the passives at bcs, above the row's 0.05 LSB. The residue
+there is the bottom plates still settling through the sampling switches, whose gate drive comes
+from the bootstrap's capacitor, smaller at bcs and now loaded by the doubled switches and the drawn
+vg rail. In an edit of that run's netlist a 7 µm reset switch gave 0.024 LSB and a larger
+booster capacitor 0.037 LSB, while a 17 µm bootstrap capacitor (about 440 fF, from 14 µm) gave
+0.004 LSB. The bootstrap capacitor is now 17 µm.

@@ -98,8 +98,9 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
      - costs margin after layout
      - Coarse correction units widen the range to about ±1.5 LSB before the array is drawn
        (DR-18); the model yield must take the extracted weights and fail when a sum clips.
-     - model_yield on the extracted array
-     - no
+     - sequencer bench (every sum from -60 to +60, two units across bit 9); known_answer rows;
+       model_yield on the extracted array
+     - partly (model_yield not built)
    * - R2-3
      - A converter that ignores its input gives six equal codes on a line of zero slope, so a
        distance from the fitted line alone scores 0 LSB.
@@ -160,9 +161,11 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
    * - DR-18
      - A 4.7 fF stray on bit 9 gives E_9 = +32 and the ±0.5 LSB range clips.
      - blocks dnl_yield after layout
-     - Coarse units qa and qb widen the correction to about ±1.5 LSB.
-     - extracted terms beside the schematic's; model_yield on the extracted weights
-     - no
+     - Coarse units qa and qb widen the correction to about ±1.5 LSB; the drawn array keeps bit 9's
+       stray to 0.21 unit.
+     - bit9_stray in signoff/cdac.toml; extracted terms beside the schematic's in the README;
+       model_yield on the extracted weights
+     - partly (model_yield not built)
    * - DR-19
      - The reset budget sized the switch alone, but the reset current flows through the array
        into the drivers or the bootstrapped switches.
@@ -175,7 +178,8 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
        correct.
      - would block rows after layout
      - Terms are held within ±3 of what the simulated array's own capacitances predict.
-     - stored_terms at every corner (prediction from the netlist's unit count)
+     - stored_terms at every corner, predicted from the simulated netlist's units and its
+       extracted couplings to the top plate
      - yes
    * - DR-21
      - Enabling the drivers when vg falls below VIN never fires at VIN = 0.

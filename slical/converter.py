@@ -171,6 +171,15 @@ def schematic_cells(spice_folder):
     return "\n".join((Path(spice_folder) / f"{cell}.spice").read_text() for cell in LEAF_CELLS)
 
 
+def run_inputs(environment, folder, name, spice=ROOT / "spice"):
+    """Header, cells and run folder: from signoff's environment, else typical on the schematics."""
+    if "SIGNOFF_HEADER" in environment:
+        header = Path(environment["SIGNOFF_HEADER"]).read_text()
+        cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
+        return header, cells, Path(folder or environment["SIGNOFF_DIR"]) / name
+    return typical_header(), schematic_cells(spice), Path(folder or ROOT / "build" / name)
+
+
 def main(argv=None):
     arguments = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     arguments.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/converter)")
@@ -180,14 +189,7 @@ def main(argv=None):
 
     environment = dict(os.environ)
     try:
-        if "SIGNOFF_HEADER" in environment:
-            header = Path(environment["SIGNOFF_HEADER"]).read_text()
-            cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
-            folder = Path(options.folder or environment["SIGNOFF_DIR"]) / "converter"
-        else:
-            header = typical_header()
-            cells = schematic_cells(options.spice)
-            folder = Path(options.folder or ROOT / "build" / "converter")
+        header, cells, folder = run_inputs(environment, options.folder, "converter", options.spice)
         result, pairs = run(folder, header, cells, environment, options.calibrate_only)
     except (measure.MeasureError, netlist.NetlistError, OSError) as error:
         print(f"converter: {error}", file=sys.stderr)

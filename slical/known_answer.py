@@ -9,11 +9,9 @@ import argparse
 import os
 import re
 import sys
-from pathlib import Path
 
 from slical import converter, measure, netlist
 
-ROOT = Path(__file__).resolve().parent.parent
 EXTRA_UNITS = 2
 CODES = (510, 513)
 
@@ -71,14 +69,7 @@ def main(argv=None):
 
     environment = dict(os.environ)
     try:
-        if "SIGNOFF_HEADER" in environment:
-            header = Path(environment["SIGNOFF_HEADER"]).read_text()
-            cells = Path(environment["SIGNOFF_NETLIST"]).read_text()
-            folder = Path(options.folder or environment["SIGNOFF_DIR"]) / "known_answer"
-        else:
-            header = converter.typical_header()
-            cells = converter.schematic_cells(ROOT / "spice")
-            folder = Path(options.folder or ROOT / "build" / "known_answer")
+        header, cells, folder = converter.run_inputs(environment, options.folder, "known_answer")
         own = netlist.plate_weights(cells, converter.unit_capacitance(header, folder / "unit", environment))
         baseline = measure.predicted_terms(own, own)[9]
         result, pairs = converter.run(folder, header, with_extra_units(cells, wiring=unit_wiring(cells)), environment,

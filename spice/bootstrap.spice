@@ -20,7 +20,7 @@ xdel3n late delay2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.
 xdel3p late delay2 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; stiff against kicks from the bottom plate
 
 * boost capacitor and its recharge
-xboost top bottom cap_cmim w=14u l=14u ; about 300 fF, ten times the vg load
+xboost top bottom cap_cmim w=17u l=17u ; about 440 fF, ten times the vg load of the drawn cdac
 xchgbot1 bottom smpb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; starts the discharge early
 xchgbot2 bottom late vssa vssa sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; holds the bottom plate while vg rises
 xchgtop vdda vg top top sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; recharges in a few ns of hold

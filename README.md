@@ -16,82 +16,140 @@ Analog-to-Digital Converters*, sections 3.6 and 6.1). It lets the unit capacitor
       └─────────────────────┴─[cdac N]── topn ────►│ StrongARM    │        │
                               ▲ caln               └──────▲───────┘        │
              VREFP,VREFN ─[caldac]◄─ cal[4:0]              CLK             │
-   rst, smp, dp[11:0], dn[11:0], cal[4:0] ◄──────── sequencer (SV) ◄── clk, rst_n
+   rst, smp, dp[13:0], dn[13:0], cal[4:0] ◄──────── sequencer (SV) ◄── clk, rst_n
 ```
 
 A conversion takes 12 cycles of a 48 MHz clock, two to sample and ten to decide. The bench supplies
 VREFP = 1.0 V, VREFN = 0 V, VCMT = 0.4 V and the clock. The differential full scale is ±1.0 V, so one
 LSB is 1.953 mV.
 
+During a conversion the running sum S of the stored terms (in 1/32 LSB) is applied in two parts. Its
+nearest multiple of 32 moves two coarse correction units of one unit capacitor each (qa and qb, at
+rest qa up and qb down on P), and the remainder drives the calibration DAC. Together they correct
+about ±1.5 LSB, which leaves room for the mismatch and for the strays of the drawn array.
+
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
 | `bootstrap` | spice/bootstrap.spice | bootstrapped gate generator for one side's sampling switches |
-| `cdac` | spice/cdac.spice | one side: 1041 unit cap_cmim as binary trees (bits 9 to 0, bt, cal unit, 16-unit shift bs), sampling switches, gated plate drivers whose enables wait for vg to fall, top-plate reset switch on a boosted gate |
+| `cdac` | spice/cdac.spice, layout/cdac.tcl | one side: 1043 unit cap_cmim as binary trees (bits 9 to 0, bt, cal unit, 16-unit shift bs, coarse units qa and qb), sampling switches, gated plate drivers whose enables wait for vg to fall, top-plate reset switch on a boosted gate; drawn in Magic |
 | `caldac` | spice/caldac.spice | 32 rppd segments and two 5-bit transmission-gate trees built from 2:1 selectors (P takes the code, N its complement) |
 | `comparator` | spice/comparator.spice | rppd-referenced bias, PMOS-input preamplifier, StrongARM latch resting low, NOR SR latch |
 | `slical` | spice/slical.spice | top level: two bootstraps, two cdacs, the caldac, the comparator, 10.8 pF reference decoupling |
-| `sequencer` | rtl/sequencer.sv | calibration slots, SAR, correction sum and registered outputs |
+| `sequencer` | rtl/sequencer.sv | calibration slots, SAR, correction sum split into coarse units and cal code, registered outputs |
 
 Two details depart from the plan. The top-plate reset switch sits on a gate boosted to VCMT + VDDA,
 because a plain switch wide enough to settle the reset loop leaked too much at ff_hot. Its booster
 charges while rst is low, so the sequencer holds rst low in reset rather than high, and the first
 precharge after reset already finds the booster charged. The design notes give the runs behind both.
 
+## Layout
+
+The cdac is drawn by three short Magic scripts: layout/cdac_array.tcl (the array), layout/cdac_row.tcl
+(the switch row) and layout/cdac.tcl (both joined across a channel). `make layout` writes
+build/layout/cdac.gds. The array is 33 columns of 32 sites at a 3.6 µm pitch inside one ring of
+dummy units on vssa. Bits 9 to 6 take whole columns placed mirror-symmetric about the centre column,
+and the smaller plates take mirrored pairs of sites in the three middle columns. Every plate reaches
+its own Metal2 track under the array through the same via stack, and vssa lines on Metal3 close the
+row gaps above the tracks. The drivers, sampling switches, enable logic and the reset switch with its
+booster line the bottom edge. Both sides use the same cell (146.4 × 164.1 µm including the channel,
+24,016 µm² by signoff's count).
+
+![cdac layout](doc/figures/cdac_layout.png)
+
+The picture is made by `make layout-plot` from build/layout/cdac.gds.
+
+`signoff run signoff/cdac.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS
+match against spice/cdac.spice, the capacitance extraction, its own row and its planted layout fault.
+The row holds bit 9's capacitance to the top plate beyond its share of the array (the wiring of the
+other plates taken alike) to 0.3 unit. Every unit couples about 0.27 fF to the top plate besides its
+MIM, mostly through its own TopMetal1, which scales all bits alike. What is left on each calibrated
+bit, from `signoff sim signoff/cdac.toml strays --corner tt` (extracted):
+
+| plate | coupling to the top plate | beyond its share |
+|---|---|---|
+| p9 (512 units) | 137.9 fF | -0.206 unit |
+| p8 (256) | 69.2 fF | +0.011 unit |
+| p7 (128) | 34.6 fF | +0.011 unit |
+| p6 (64) | 17.3 fF | +0.011 unit |
+| p5 (32) | 8.64 fF | -0.0002 unit |
+
+The bit 9 figure is 0.206 at tt, 0.189 at ss_cold and ss_hot and 0.227 at ff_hot (the unit's own
+capacitance moves with the corner). The top plate's parasitic to everything other than the plates is
+178.5 fF (76 units), which lowers the array gain but not the correction's range in LSB. The plates
+carry much more wiring to vssa (p9 about 0.48 pF), which set the sizes of the sampling switches and
+drivers (see the design notes).
+
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads).
-Nothing is extracted yet. All of them come from one `signoff run signoff/slical.toml` (the test
-command), which runs each bench at the four locked corners and the mismatch rows at tt. The
-converter runs from power-up with the sequencer's RTL in d_cosim.
+The figures below come from one `signoff run signoff/slical.toml` (part of the test command), which
+runs each bench at the four locked corners and the mismatch rows at tt. The cdac is simulated from its
+extracted layout (capacitance only), the other blocks from their schematics (transistors with
+junction areas and estimated wire loads). The converter runs from power-up with the sequencer's RTL
+in d_cosim.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | calibration length (converter) | ≤ 96 cycles | 75 | 75 | 75 | 75 |
 | six DC codes from the fitted line (converter) | ≤ 2 LSB | 0.15 | 0.15 | 0.15 | 0.67 |
-| same, three mismatch seeds at tt (converter) | ≤ 2 LSB | 0.15, 0.55, 0.15 | | | |
-| stored terms E_9..E_5 (converter) | reported | 1 0 0 0 0 | 1 0 0 0 0 | 1 0 0 0 0 | 0 2 1 0 0 |
-| stored terms from the prediction (converter) | ≤ 3/32 LSB | 1 | 1 | 1 | 2 |
-| VDDA current converting (converter) | ≤ 500 µA (tt) | 178 µA | 129 µA | 144 µA | 229 µA |
-| VREFP current (converter) | reported | 56 µA | 53 µA | 53 µA | 60 µA |
+| same, three mismatch seeds at tt (converter) | ≤ 2 LSB | 0.15, 0.15, 0.46 | | | |
+| stored terms E_9..E_5 (converter) | reported | -2 1 1 0 0 | -2 1 1 0 0 | -2 2 1 0 0 | -2 3 2 1 0 |
+| stored terms from the prediction (converter) | ≤ 3/32 LSB | 1.3 | 1.0 | 1.0 | 1.6 |
+| known answer, E_9 above the prediction (known_answer) | 32 ± 2 | 33.3 | | | |
+| known answer, codes at the centres of 510 and 513 (known_answer) | exactly 3 apart | 510, 513 | | | |
+| VDDA current converting (converter) | ≤ 500 µA (tt) | 181 µA | 132 µA | 146 µA | 234 µA |
+| VREFP current (converter) | reported | 71 µA | 68 µA | 68 µA | 75 µA |
 | comparator delay at 1 mV (comparator_delay) | ≤ 4 ns | 0.78 ns | 1.39 ns | 1.35 ns | 0.50 ns |
 | comparator noise, .noise estimate (comparator_noise) | ≤ 0.8 mV | 0.22 mV | 0.20 mV | 0.25 mV | 0.25 mV |
 | comparator offset, σ over 10 seeds (comparator_offset) | ≤ 5 mV | 1.23 mV | | | |
 | cal DAC settling at code 16, 8 ns (caldac_settle) | ≤ 1/64 LSB | 0.0034 | 0.0058 | 0.0061 | 0.0025 |
-| sampled charge error after a full-scale step (sampling_track) | ≤ 0.25 LSB | 0.006 | 0.011 | 0.014 | 0.005 |
-| reset leakage, first bit cycle at full scale (sampling_track) | ≤ 0.1 LSB | 0.007 | 0.001 | 0.002 | 0.038 |
-| top-plate residue at the sampling instant (reset_residue) | ≤ 0.05 LSB | 0.002 | 0.003 | 0.006 | 0.005 |
-| MSB step settling, 8 ns (cdac_settle) | ≤ 0.25 LSB | 0.026 | 0.074 | 0.017 | 0.143 |
+| sampled charge error after a full-scale step (sampling_track) | ≤ 0.25 LSB | 0.006 | 0.045 | 0.020 | 0.011 |
+| reset leakage, first bit cycle at full scale (sampling_track) | ≤ 0.1 LSB | 0.006 | 0.001 | 0.002 | 0.034 |
+| top-plate residue at the sampling instant (reset_residue) | ≤ 0.05 LSB | 0.001 | 0.031 | 0.012 | 0.001 |
+| MSB step settling, 8 ns (cdac_settle) | ≤ 0.25 LSB | 0.037 | 0.081 | 0.012 | 0.142 |
 
-The three seeds at tt stored E_9..E_5 of 5 0 -3 -2 0, -1 1 1 -3 1 and -1 0 1 0 0. The codes of the
-six inputs (-0.83 to +0.88 V) were 86, 245, 424, 624, 793 and 962 at tt, ss_cold and ss_hot, with
-425 in place of 424 at ff_hot. The rows other than the converter's and the comparator's delay and
-noise are the project's own, taken from the budgets of the architecture. The sampling bench also
-prints the top plates' range (-0.08 to 1.10 V over the corners) and the reset switch's largest
-terminal voltage (1.59 V at ff_hot), which no row bounds yet.
+The predicted terms come from the netlist that the run simulates: on the extracted array they hold
+the strays above (E_9 = -3.3, E_8 = +1.8, E_7 = +0.9 at tt), so the stored terms follow the layout
+while the row still catches a dynamic error. On the schematic (`signoff sim signoff/slical.toml
+converter --corner tt --schematic`, with the final sizes) the same converter stored 1 -1 0 0 0
+(term_error 1, dc_error 0.15 LSB, 7.7 CPU min). The three seeds at tt stored 1 -4 2 1 0, -4 2 0 1 1
+and -4 2 0 0 0. The codes of the six inputs (-0.83 to +0.88 V) were 86, 245, 424, 624, 793 and 962
+at tt, ss_cold and ss_hot, with 425 in place of 424 at ff_hot. The known-answer bench adds two units
+across bit 9 on each side, with the mean wiring of a drawn unit, and stored E_9..E_5 = 30 -15 -7 -4
+-2. The rows other than the converter's and the comparator's delay and noise are the project's own,
+taken from the budgets of the architecture. The sampling bench also prints the top plates' range
+(-0.04 to 0.91 V over the corners) and the reset switch's largest terminal voltage to ground (1.53 V
+at ff_hot), which no row bounds yet.
 
 The comparator noise is an estimate from .noise. The preamplifier's noise is integrated over its
 band and referred to the input, and the latch adds an allowance of 1 mV rms at its inputs divided
 by the preamplifier gain, because ngspice cannot see the noise of a regenerating latch.
 
-A known-answer run (`make known-answer`, tt, by hand) adds one unit across bit 9's plate on each
-side in a patched copy of the cells. It stored E_9..E_5 = 17 -8 -4 -2 -1, where the array's own
-capacitances predict 16 -8 -4 -2 -1, so E_9 reads +17 against the expected +16 ± 2.
-
 The unit capacitor and a 4×4 tile are DRC clean and LVS matched in the kit's KLayout decks
-(`make unit-check`). The sequencer's self-checking bench (`make logic-bench`, Icarus) calibrates an
-ideal array, an array with bit 9 one unit heavy on both sides, and arrays with mixed errors and a
-comparator offset, resets in mid-calibration and mid-conversion, and fails on any unknown output
-after reset.
+(`make unit-check`), and so is the array alone (`make array-check`). The sequencer's self-checking
+bench (`make logic-bench`, Icarus) calibrates an ideal array, arrays with bit 9 one unit heavy and two
+units heavy or light on both sides (the last two must convert the centres of codes 510 and 513
+exactly three codes apart), and arrays with mixed errors and a comparator offset. It checks the
+split of every running sum from -60 to +60 into coarse units and cal code, resets in mid-calibration
+and mid-conversion, and fails on any unknown output after reset.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench and the converter at the crossings of the locked
+corners, with the cdac extracted, and holds the figures to the rows that apply at every corner. It
+writes build/crossings/table.md.
+
+CROSSINGS_TABLE
 
 ### Run time
 
-The converter deck, the longest run, took these CPU minutes in the same `signoff run` (one thread
-each, eight runs side by side on an 8-core machine): 6.5 at tt, 5.9 at ss_cold, 5.6 at ss_hot,
-6.8 at ff_hot, and 6.4 to 6.7 at the three seeds. The whole `signoff run signoff/slical.toml` took
-11 min 52 s of wall time there. `make step-check` compares the deck's settings (xtrtol=7 and a
-1 ns step) with the slow ones; see the design notes.
+The converter deck, the longest run, took these CPU minutes on the extracted array in the same
+`signoff run` (one thread each, runs side by side on an 8-core machine): 8.2 at tt, 8.3 at ss_cold,
+7.2 at ss_hot, 8.6 at ff_hot, and 5.4 for the shorter known-answer run. The whole
+`signoff run signoff/slical.toml` took 20 min 27 s of wall time there, of which the planted fault's
+four sampling runs took 6 min. `make step-check` compares the deck's settings (xtrtol=7 and a 1 ns
+step) with the slow ones; see the design notes.
 
 ## Use
 
@@ -102,19 +160,22 @@ failed is listed in signoff/pending, which also lists the parts not built yet.
 
 | command | what it does |
 |---|---|
-| `make converter` | installs the Python packages, builds the sequencer and runs the converter deck at typical on its default stimulus, printing the six codes and the calibration terms (build/converter) |
 | `bash .ci/run` | what CI runs: installs, builds, prints signoff/pending, then `make test` |
-| `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/ |
-| `make known-answer` | one extra unit across bit 9 on each side must calibrate to E_9 = +16 ± 2 (tt) |
+| `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/ (slical.toml and cdac.toml) |
+| `make build` | the sequencer for d_cosim and the drawn cdac (build/rtl, build/layout) |
+| `make converter` | installs the Python packages, builds the sequencer and runs the converter deck at typical on the schematics, printing the six codes and the calibration terms (build/converter) |
+| `make known-answer` | the known-answer bench at typical on the schematics, by hand |
+| `make crossings` | each block's shortest bench and the converter at the crossings (build/crossings/table.md) |
 | `make step-check` | the converter deck with its fast settings against the slow ones (tt) |
 | `make logic-bench` | the sequencer's self-checking Icarus bench |
+| `make layout` | draws one cdac side, the capacitor array over its switch row, into build/layout/cdac.gds |
+| `make layout-plot` | the picture of the drawn cdac in doc/figures |
 | `make unit-check` | the unit capacitor and tile through the kit's DRC and LVS |
-| `make layout` | draws one cdac side, the capacitor array over its switch row, into build/layout/cdac.gds with the LVS copy of its schematic |
 | `make array-check` | the capacitor array alone through the kit's DRC and LVS |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 684 s and 815 s of wall time in two runs and ended SIGNOFF OPEN both times, with the same figures as the table above. On a 2-core machine the seven converter runs go in four waves, so about 30 minutes is expected there (not measured).
+CI_TIMES
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and of the first landing, doc/design_notes.rst
-the failures met while designing.
+doc/design_review.rst holds the review of the plan, of the first landing and of the widened
+correction range, doc/design_notes.rst the failures met while designing.
