@@ -150,7 +150,8 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
      - minor
      - The sampling bench prints the top-plate excursion and the reset switch's largest terminal
        voltage.
-     - sampling_tracking bench at every corner
+     - sampling_tracking bench at every corner and at the crossings (``make crossings``); no row
+       bounds the voltages yet
      - yes
    * - DR-17
      - The drivers' enables followed smp, racing the switches' turn-off.

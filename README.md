@@ -6,8 +6,9 @@ capacitors (bits 9 to 5) of its cap_cmim arrays against the sum of the smaller o
 errors as signed words, and subtracts them during every conversion through a resistor-string
 calibration DAC coupled onto each top plate by one unit capacitor. This is the classic self-calibration
 of a capacitor-array SAR (Lee, *Self-Calibration Techniques for Successive Approximation
-Analog-to-Digital Converters*, sections 3.6 and 6.1). It lets the unit capacitor stay at 1.2 µm
-(about 2.35 fF) while linearity still holds at 1.08 V.
+Analog-to-Digital Converters*, sections 3.6 and 6.1). It is meant to let the unit capacitor stay at
+1.2 µm (about 2.35 fF) while linearity still holds at 1.08 V. The yield over mismatch that would show
+it needs the real-number model, which is not built yet.
 
 ```
  INP ─┬─[bootstrap P]─ vgp ─┐                      ┌──────────────┐
@@ -48,8 +49,8 @@ precharge after reset already finds the booster charged. The design notes give t
 
 The cdac is drawn by three short Magic scripts: layout/cdac_array.tcl (the array), layout/cdac_row.tcl
 (the switch row) and layout/cdac.tcl (both joined across a channel). `make layout` writes
-build/layout/cdac.gds. The array is 33 columns of 32 sites at a 3.6 µm pitch inside one ring of
-dummy units on vssa. Bits 9 to 6 take whole columns placed mirror-symmetric about the centre column,
+build/layout/cdac.gds. The array is 33 columns of 32 units at a 3.6 µm pitch, with rows of spare
+plates at both ends and across the middle, inside one ring of dummy units on vssa. Bits 9 to 6 take whole columns placed mirror-symmetric about the centre column,
 and the smaller plates take mirrored pairs of sites in the three middle columns. Every plate reaches
 its own Metal2 track under the array through the same via stack, and vssa lines on Metal3 close the
 row gaps above the tracks. The drivers, sampling switches, enable logic and the reset switch with its
@@ -83,8 +84,8 @@ drivers (see the design notes).
 
 ## Results
 
-The figures below come from one `signoff run signoff/slical.toml` (part of the test command), which
-runs each bench at the four locked corners and the mismatch rows at tt. The cdac is simulated from its
+The figures below come from the `signoff run signoff/slical.toml` of one CI run (`bash .ci/run` on a
+clean clone), which runs each bench at the four locked corners and the mismatch rows at tt. The cdac is simulated from its
 extracted layout (capacitance only), the other blocks from their schematics (transistors with
 junction areas and estimated wire loads). The converter runs from power-up with the sequencer's RTL
 in d_cosim.
@@ -104,9 +105,9 @@ in d_cosim.
 | comparator noise, .noise estimate (comparator_noise) | ≤ 0.8 mV | 0.22 mV | 0.20 mV | 0.25 mV | 0.25 mV |
 | comparator offset, σ over 10 seeds (comparator_offset) | ≤ 5 mV | 1.23 mV | | | |
 | cal DAC settling at code 16, 8 ns (caldac_settle) | ≤ 1/64 LSB | 0.0034 | 0.0058 | 0.0061 | 0.0025 |
-| sampled charge error after a full-scale step (sampling_track) | ≤ 0.25 LSB | 0.006 | 0.045 | 0.020 | 0.011 |
+| sampled charge error after a full-scale step (sampling_track) | ≤ 0.25 LSB | 0.005 | 0.009 | 0.008 | 0.006 |
 | reset leakage, first bit cycle at full scale (sampling_track) | ≤ 0.1 LSB | 0.006 | 0.001 | 0.002 | 0.034 |
-| top-plate residue at the sampling instant (reset_residue) | ≤ 0.05 LSB | 0.001 | 0.031 | 0.012 | 0.001 |
+| top-plate residue at the sampling instant (reset_residue) | ≤ 0.05 LSB | 0.0007 | 0.004 | 0.002 | 0.0015 |
 | MSB step settling, 8 ns (cdac_settle) | ≤ 0.25 LSB | 0.037 | 0.081 | 0.012 | 0.142 |
 
 The predicted terms come from the netlist that the run simulates: on the extracted array they hold
@@ -119,7 +120,7 @@ at tt, ss_cold and ss_hot, with 425 in place of 424 at ff_hot. The known-answer 
 across bit 9 on each side, with the mean wiring of a drawn unit, and stored E_9..E_5 = 30 -15 -7 -4
 -2. The rows other than the converter's and the comparator's delay and noise are the project's own,
 taken from the budgets of the architecture. The sampling bench also prints the top plates' range
-(-0.04 to 0.91 V over the corners) and the reset switch's largest terminal voltage to ground (1.53 V
+(-0.04 to 1.00 V over the corners) and the reset switch's largest terminal voltage to ground (1.53 V
 at ff_hot), which no row bounds yet.
 
 The comparator noise is an estimate from .noise. The preamplifier's noise is integrated over its
@@ -140,16 +141,32 @@ and mid-conversion, and fails on any unknown output after reset.
 corners, with the cdac extracted, and holds the figures to the rows that apply at every corner. It
 writes build/crossings/table.md.
 
-CROSSINGS_TABLE
+| row (bench) | limit | ff, -40 C, 1.32 V | ff, 85 C, 1.08 V | ss, -40 C, 1.08 V, passives bcs | ff, 85 C, 1.32 V, passives wcs |
+|---|---|---|---|---|---|
+| comparator_delay (comparator_delay) | ≤ 4 ns | 0.4779 | 0.8096 | 1.307 | 0.5434 |
+| comparator_noise (comparator_noise) | ≤ 0.8 mV | 0.1935 | 0.2583 | 0.2246 | 0.2376 |
+| caldac_settling (caldac_settle) | ≤ 1/64 LSB | 0.002271 | 0.003589 | 0.004392 | 0.003227 |
+| reset_leakage (sampling_track) | ≤ 0.1 LSB | 0.01137 | 0.0292 | 0.001027 | 0.03395 |
+| sampling_tracking (sampling_track) | ≤ 0.25 LSB | 0.003611 | 0.004962 | 0.009991 | 0.003728 |
+| dac_settling (cdac_settle) | ≤ 0.25 LSB | 0.04531 | 0.1428 | 0.08176 | 0.2301 |
+| reset_residue (reset_residue) | ≤ 0.05 LSB | 0.001173 | 0.0009085 | 0.003999 | 0.001353 |
+| cal_cycles (converter) | ≤ 96 cycles | 75 | 75 | 75 | 75 |
+| dc_error_corners (converter) | ≤ 2 LSB | 0.1494 | 0.1494 | 0.1494 | 0.1494 |
+| stored_terms (converter) | ≤ 3/32 LSB | 0.6368 | 1.635 | 1.637 | 1.024 |
+
+Every figure met its row there. The first run, before the bootstrap capacitor grew to 17 µm, left
+the reset residue at 0.066 LSB at ss, -40 C, 1.08 V with fast passives (see the design notes).
 
 ### Run time
 
-The converter deck, the longest run, took these CPU minutes on the extracted array in the same
-`signoff run` (one thread each, runs side by side on an 8-core machine): 8.2 at tt, 8.3 at ss_cold,
-7.2 at ss_hot, 8.6 at ff_hot, and 5.4 for the shorter known-answer run. The whole
-`signoff run signoff/slical.toml` took 20 min 27 s of wall time there, of which the planted fault's
-four sampling runs took 6 min. `make step-check` compares the deck's settings (xtrtol=7 and a 1 ns
-step) with the slow ones; see the design notes.
+In that CI run the converter deck, the longest run, took 9.8 CPU minutes at tt, 9.7 at ss_cold, 8.6
+at ss_hot, 10.3 at ff_hot and 9.5 to 9.8 at the three seeds on the extracted array, and the shorter
+known-answer run 6.2 (one thread each). `make crossings` ran on the same 8-core machine at the same
+time with four jobs, so these are high. In a `signoff run signoff/slical.toml` with nothing else
+running, before the bootstrap capacitor grew, the same deck took 8.2, 8.3, 7.2 and 8.6 CPU minutes
+at the four corners and the whole run 20 min 27 s of wall time, of which the planted fault's four
+sampling runs took 6 min. `make step-check` compares the deck's settings (xtrtol=7 and a 1 ns step)
+with the slow ones; see the design notes.
 
 ## Use
 
@@ -173,7 +190,10 @@ failed is listed in signoff/pending, which also lists the parts not built yet.
 | `make unit-check` | the unit capacitor and tile through the kit's DRC and LVS |
 | `make array-check` | the capacitor array alone through the kit's DRC and LVS |
 
-CI_TIMES
+CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 2033 s of wall time and ended
+SIGNOFF PASS for cdac and SIGNOFF OPEN for slical, with the figures above, while `make crossings` ran
+alongside. The uncontended `signoff run signoff/slical.toml` above used 133 CPU minutes, so about 70
+minutes is expected on a 2-core machine (not measured).
 
 ## Documents
 
