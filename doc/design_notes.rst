@@ -245,3 +245,13 @@ from the bootstrap's capacitor, smaller at bcs and now loaded by the doubled swi
 vg rail. In an edit of that run's netlist a 7 µm reset switch gave 0.024 LSB and a larger
 booster capacitor 0.037 LSB, while a 17 µm bootstrap capacitor (about 440 fF, from 14 µm) gave
 0.004 LSB. The bootstrap capacitor is now 17 µm.
+
+Switch row growth
+-----------------
+Widening the sampling switches and drivers made the switch row wider, and the first redraw failed
+LVS twice. The row's fourth switch finger of bit 9 was left floating, because the input bar joined
+the vin columns only as far as the old two-finger switch, and cal's drop line, placed 2 µm left of
+the row, landed on the stub of ps coming down from the array and shorted the two. The vin bar now
+runs to the last column of any switch, the extra plate columns join the first on Metal2, and
+layout/cdac.tcl places cal's drop line clear of every array stub. DRC and LVS are clean again
+(``signoff run signoff/cdac.toml``).

@@ -84,8 +84,8 @@ drivers (see the design notes).
 
 ## Results
 
-The figures below come from the `signoff run signoff/slical.toml` of one CI run (`bash .ci/run` on a
-clean clone), which runs each bench at the four locked corners and the mismatch rows at tt. The cdac is simulated from its
+The figures below come from the `signoff run signoff/slical.toml` of a CI run (`bash .ci/run` on a
+clean clone; both CI runs gave the same figures), which runs each bench at the four locked corners and the mismatch rows at tt. The cdac is simulated from its
 extracted layout (capacitance only), the other blocks from their schematics (transistors with
 junction areas and estimated wire loads). The converter runs from power-up with the sequencer's RTL
 in d_cosim.
@@ -159,14 +159,11 @@ the reset residue at 0.066 LSB at ss, -40 C, 1.08 V with fast passives (see the 
 
 ### Run time
 
-In that CI run the converter deck, the longest run, took 9.8 CPU minutes at tt, 9.7 at ss_cold, 8.6
-at ss_hot, 10.3 at ff_hot and 9.5 to 9.8 at the three seeds on the extracted array, and the shorter
-known-answer run 6.2 (one thread each). `make crossings` ran on the same 8-core machine at the same
-time with four jobs, so these are high. In a `signoff run signoff/slical.toml` with nothing else
-running, before the bootstrap capacitor grew, the same deck took 8.2, 8.3, 7.2 and 8.6 CPU minutes
-at the four corners and the whole run 20 min 27 s of wall time, of which the planted fault's four
-sampling runs took 6 min. `make step-check` compares the deck's settings (xtrtol=7 and a 1 ns step)
-with the slow ones; see the design notes.
+In the second CI run below (nothing else running on the 8-core machine) the converter deck, the
+longest run, took 10.0 CPU minutes at tt, 9.7 at ss_cold, 8.7 at ss_hot and 10.3 at ff_hot on the
+extracted array (one thread each, eight runs side by side), 9.6 to 10.5 at the three seeds, and the
+shorter known-answer run 6.4. `make step-check` compares the deck's settings (xtrtol=7 and a 1 ns
+step) with the slow ones; see the design notes.
 
 ## Use
 
@@ -190,10 +187,11 @@ failed is listed in signoff/pending, which also lists the parts not built yet.
 | `make unit-check` | the unit capacitor and tile through the kit's DRC and LVS |
 | `make array-check` | the capacitor array alone through the kit's DRC and LVS |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 2033 s of wall time and ended
-SIGNOFF PASS for cdac and SIGNOFF OPEN for slical, with the figures above, while `make crossings` ran
-alongside. The uncontended `signoff run signoff/slical.toml` above used 133 CPU minutes, so about 70
-minutes is expected on a 2-core machine (not measured).
+CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) ended SIGNOFF PASS for cdac and
+SIGNOFF OPEN for slical, with the figures above, in two runs: 2033 s of wall time while `make
+crossings` ran alongside, and 1509 s alone. A `signoff run signoff/slical.toml` just before the last
+bootstrap change used 133 CPU minutes, so about 70 minutes is expected on a 2-core machine (not
+measured).
 
 ## Documents
 
