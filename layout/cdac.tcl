@@ -64,8 +64,14 @@ foreach net $order {
     lassign $array_pin($net) layer x1 y1 x2 y2
     lappend stubs [expr {($x1 + $x2) / 2.0}]
 }
+proc clear_of {x stubs} {
+    foreach stub $stubs {
+        if {abs($stub - $x) < 0.6} { return 0 }
+    }
+    return 1
+}
 set cal_x [expr {$row_x - 1.0}]
-while {[llength [lmap stub $stubs {expr {abs($stub - $cal_x) < 0.6 ? 1 : [continue]}}]] > 0} {
+while {![clear_of $cal_x $stubs]} {
     set cal_x [expr {$cal_x - 0.1}]
 }
 

@@ -141,15 +141,18 @@ def has_mismatch(header):
     return "_mismatch" in header
 
 
-def run(folder, header, cells, environment, calibrate_only=False, deck_text=None, fit_line=True):
+def run(folder, header, cells, environment, calibrate_only=False, deck_text=None, fit_line=True,
+        unit_farads=None):
     """Simulate the converter in folder and return its figures and conversions.
 
-    fit_line=False leaves out dc_error_lsb, for a deck with fewer than three inputs.
+    fit_line=False leaves out dc_error_lsb, for a deck with fewer than three inputs. unit_farads
+    saves the unit capacitor run when the caller has already made it.
     """
     deck_text = deck_text or DECK.read_text()
     predicted = None
     if not has_mismatch(header):
-        weights = netlist.plate_weights(cells, unit_capacitance(header, folder / "unit", environment))
+        unit_farads = unit_farads or unit_capacitance(header, folder / "unit", environment)
+        weights = netlist.plate_weights(cells, unit_farads)
         predicted = measure.predicted_terms(weights, weights)
     prepare(folder, header, cells, (ROOT / "spice" / "slical.spice").read_text(), calibrate_only, deck_text)
     if "SPICE_USERINIT_DIR" not in environment:

@@ -70,10 +70,12 @@ def main(argv=None):
     environment = dict(os.environ)
     try:
         header, cells, folder = converter.run_inputs(environment, options.folder, "known_answer")
-        own = netlist.plate_weights(cells, converter.unit_capacitance(header, folder / "unit", environment))
+        unit_farads = converter.unit_capacitance(header, folder / "unit", environment)
+        own = netlist.plate_weights(cells, unit_farads)
         baseline = measure.predicted_terms(own, own)[9]
         result, pairs = converter.run(folder, header, with_extra_units(cells, wiring=unit_wiring(cells)), environment,
-                                      deck_text=known_deck(converter.DECK.read_text()), fit_line=False)
+                                      deck_text=known_deck(converter.DECK.read_text()), fit_line=False,
+                                      unit_farads=unit_farads)
         if len(pairs) != len(CODES):
             raise measure.MeasureError(f"the run converted {len(pairs)} inputs, not {len(CODES)}")
     except (measure.MeasureError, netlist.NetlistError, OSError) as error:
