@@ -113,15 +113,16 @@ in d_cosim.
 The predicted terms come from the netlist that the run simulates: on the extracted array they hold
 the strays above (E_9 = -3.3, E_8 = +1.8, E_7 = +0.9 at tt), so the stored terms follow the layout
 while the row still catches a dynamic error. On the schematic (`signoff sim signoff/slical.toml
-converter --corner tt --schematic`, with the final sizes) the same converter stored 1 -1 0 0 0
-(term_error 1, dc_error 0.15 LSB, 7.7 CPU min). The three seeds at tt stored 1 -4 2 1 0, -4 2 0 1 1
-and -4 2 0 0 0. The codes of the six inputs (-0.83 to +0.88 V) were 86, 245, 424, 624, 793 and 962
-at tt, ss_cold and ss_hot, with 425 in place of 424 at ff_hot. The known-answer bench adds two units
-across bit 9 on each side, with the mean wiring of a drawn unit, and stored E_9..E_5 = 30 -15 -7 -4
--2. The rows other than the converter's and the comparator's delay and noise are the project's own,
-taken from the budgets of the architecture. The sampling bench also prints the top plates' range
-(-0.04 to 1.00 V over the corners) and the reset switch's largest terminal voltage to ground (1.53 V
-at ff_hot), which no row bounds yet.
+converter --corner tt --schematic`, with the final cdac sizes but the earlier 14 µm bootstrap
+capacitor) the same converter stored 1 -1 0 0 0 (term_error 1, dc_error 0.15 LSB, 7.7 CPU min while
+`make crossings` ran alongside). The three seeds at tt stored 1 -4 2 1 0, -4 2 0 1 1 and -4 2 0 0 0.
+The codes of the six inputs (-0.83 to +0.88 V) were 86, 245, 424, 624, 793 and 962 at tt, ss_cold
+and ss_hot, with 425 in place of 424 at ff_hot. The known-answer bench adds two units across bit 9
+on each side, with the mean wiring of a drawn unit, and stored E_9..E_5 = 30 -15 -7 -4 -2. The rows
+other than the converter's and the comparator's delay and noise are the project's own, taken from
+the budgets of the architecture. The sampling bench also prints the top plates' range (-0.04 to 1.00
+V over the corners) and the reset switch's largest terminal voltage to ground (1.53 V at ff_hot),
+which no row bounds yet.
 
 The comparator noise is an estimate from .noise. The preamplifier's noise is integrated over its
 band and referred to the input, and the latch adds an allowance of 1 mV rms at its inputs divided
