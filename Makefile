@@ -45,9 +45,11 @@ array-check:
 
 # Sequencer for d_cosim, its self-checking bench and the cosim smoke run
 include mk/rtl.mk
+include mk/model.mk
+include mk/flow.mk
 
 .PHONY: build deps converter known-answer step-check
-build: rtl layout
+build: rtl model layout
 
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -73,3 +75,8 @@ crossings: deps rtl
 .PHONY: layout-plot
 layout-plot: layout
 	$(PYTHON_EXE) slical/layout_plot.py $(BUILD)/layout/cdac.gds doc/figures/cdac_layout.png
+
+# Datasheet plots from the model runs of the last signoff run (doc/figures)
+.PHONY: plots
+plots: deps
+	python3 -m slical.plots

@@ -10,6 +10,10 @@ comparator input-referred noise estimate
 
 .options sparse
 
+* device under test first, where the converter has its comparator, so that both draw the
+* same mismatch at a seed
+xdut vdda 0 vrefp inp inn clk dec comparator
+
 * supplies and clock, latch in reset
 vdda vsup 0 {vdd}
 rdda vsup vdda 1
@@ -26,7 +30,6 @@ rinn cm inn 10
 xctp inp 0 cap_cmim w=40.4u l=40.4u
 xctn inn 0 cap_cmim w=40.4u l=40.4u
 
-xdut vdda 0 vrefp inp inn clk dec comparator
 xloadn decb dec 0 0 sg13_lv_nmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
 xloadp decb dec vdda vdda sg13_lv_pmos w=1.12u l=0.13u ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
 xwire dec 0 cparasitic c=5f

@@ -2,12 +2,18 @@ comparator input-referred offset by bisection
 
 * offset_mv is the value of inp - inn at which dec changes, positive when inp must be the higher
 * for a 1. We read the second decision of each transient, because the first one starts from the
-* operating point rather than from a latch that has fired.
+* operating point rather than from a latch that has fired. A 20 ps step limit takes a third of the
+* time of the default 5 ps and moved the offset by 0.1 mV at tt (+0.04 to -0.06 mV), not at all at
+* the first mismatch seed.
 
 .param period=20.833n
 .param half={period/2}
 .param vcm=0.4
 .param vd=0
+
+* device under test first, where the converter has its comparator, so that both draw the
+* same mismatch at a seed
+xdut vdda 0 vrefp inp inn clk dec comparator
 
 * supplies
 vdda vsup 0 {vdd}
@@ -27,7 +33,6 @@ rinn innsrc inn 500
 xctp inp 0 cap_cmim w=40.4u l=40.4u
 xctn inn 0 cap_cmim w=40.4u l=40.4u
 
-xdut vdda 0 vrefp inp inn clk dec comparator
 
 * next stage: a minimum inverter and its wire
 xloadn decb dec 0 0 sg13_lv_nmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
@@ -43,13 +48,13 @@ set high = 0.05
 * ends of the range, each must decide its own way
 alterparam vd = $low
 reset
-tran 5p 41.666n
+tran 5p 41.666n 0 20p
 let last = length(v(dec)) - 1
 let decision = v(dec)[last] gt v(vsup)[0]/2
 set low_decision = "$&decision"
 alterparam vd = $high
 reset
-tran 5p 41.666n
+tran 5p 41.666n 0 20p
 let last = length(v(dec)) - 1
 let decision = v(dec)[last] gt v(vsup)[0]/2
 set high_decision = "$&decision"
@@ -61,7 +66,7 @@ if $low_decision = 0 and $high_decision = 1
     set middle = "$&middle"
     alterparam vd = $middle
     reset
-    tran 5p 41.666n
+    tran 5p 41.666n 0 20p
     let last = length(v(dec)) - 1
     if v(dec)[last] gt v(vsup)[0]/2
       set high = "$middle"

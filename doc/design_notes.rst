@@ -255,3 +255,59 @@ the row, landed on the stub of ps coming down from the array and shorted the two
 runs to the last column of any switch, the extra plate columns join the first on Metal2, and
 layout/cdac.tcl places cal's drop line clear of every array stub. DRC and LVS are clean again
 (``signoff run signoff/cdac.toml``).
+
+Model top plate at the offset slot
+----------------------------------
+The first model recorded each plate's level when rst fell and computed the top plate in a second
+block woken by the same edge. Icarus ran the second block first, so the top plate kept the last
+conversion's value, and in the offset slot nothing else moves before the first decision. With a
+comparator offset of -5 mV the logic bench read E_9..E_5 = 77 23 -21 6 3 instead of 32 0 -32 0 0,
+while a positive offset happened to give the right decision. The sampling block now sets the top
+plate itself. The first 40-seed model run (Verilator) had the same fault.
+
+Model speed
+-----------
+A code-density ramp of 41,200 conversions took 51 s in Icarus and 0.65 s in Verilator, with equal
+codes once the noise was off (the two simulators draw different random numbers). The long records
+run in Verilator (``make model`` builds build/model/model_bench), and the logic bench runs the
+same sources in Icarus. In the first model bench Icarus's $isunknown flagged a concatenation of
+known outputs as unknown, so the bench tests the reduction XOR of the outputs against x instead.
+
+Comparator offset in every model run
+------------------------------------
+The model takes the comparator offset from the comparator_offset bench at the run's seed, and its
+14 transients at a 5 ps step took 41 s of the 50 s that the block simulations needed. A 20 ps step
+limit brought them to 12 s and moved the offset at tt from +0.04 to -0.06 mV, and not at all at
+the first seed. The bench keeps the 20 ps limit.
+
+Block values broken by ngspice's notes
+--------------------------------------
+In the first 40-seed model run 9 seeds failed with lines such as ``calp6 = 1.87Note: Starting
+dynamic gmin stepping``. ngspice writes its notes to stderr, which landed inside a printed number in
+the shared log. The block simulations now keep the two streams in separate files and parse only
+the printed values.
+
+Known answer through the model
+------------------------------
+With two bare units added to bit 9's plate the model read E_9 only 28 to 29 above its own value,
+because every drawn unit also carries about 0.27 fF of wiring to the top plate (the transistor
+bench met the same thing). The model's extra units now carry the mean wiring of a sampled unit. The
+inputs for codes 510 and 513 were first the ideal code centres, and three of 40 seeds converted them
+2 codes apart in that run, which also had the top-plate fault above. They are now the centres that
+the model's own calibrated ramp finds, and every seed gives 3.
+
+Logic bench that checked nothing
+--------------------------------
+The first version of the logic bench selected its checks with a case statement on a string, which
+Icarus does not support, so it skipped every check and still printed zero failures. The bench now
+also prints the number of checks it made, and the runner requires it to equal the length of the
+case's list.
+
+Sequencer in the stock flow
+---------------------------
+The flow's own Verilog reader stops at the first function with a return statement, so the RTL is
+read with slang. With the platform's routing tracks and global-routing script the sequencer routed
+clean but took 8 min 12 s (14.3 CPU minutes). The platform's track script swaps the 0.42 and 0.48 µm
+pitches of the technology LEF on Metal1 to Metal4, and tracks that follow the LEF brought the run to
+3 min 29 s. A global-routing layer adjustment of 0.3 saved a tenth more. Synthesis maps for area,
+which gave 18.5k µm² of cells against 23.3k µm² and 0.80 ns of setup slack against 0.65 ns.

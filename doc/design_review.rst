@@ -22,7 +22,7 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
      - The 16-unit shift capacitor bs is dropped at the swap in bit slots, which centres every
        search.
      - converter (term9 to term5 at three tt seeds), known-answer run, model_yield
-     - partly (model_yield not built)
+     - yes
    * - DR-2
      - A NAND SR latch behind a StrongARM that rests low makes dec valid for only about 0.2 ns
        after the rising edge.
@@ -36,14 +36,14 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
      - costs margin
      - Terms leave the sequencer and are printed; known-answer run; the model's terms and codes
        are compared with the transistors'.
-     - converter (term9 to term5), known-answer run, model_agreement
-     - partly (model not built)
+     - converter (term9 to term5 beside the model's), known-answer run, model_agreement
+     - yes
    * - DR-4
      - If vg falls before the top plate floats, the sampling instant depends on VIN.
      - minor
      - rst falls half a cycle before anything else moves, also in calibration precharges.
-     - converter; sndr (model); crossing at ff, -40 C, 1.32 V
-     - partly
+     - converter; crossing at ff, -40 C, 1.32 V
+     - partly (DC inputs only; the model samples ideally, so sndr cannot show it)
    * - DR-5
      - The kit's Magic generator clamps cap_cmim to 2.0 µm; at 1.2 µm with its default surround
        the contact loses its TopVia1.
@@ -90,7 +90,7 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
      - costs accuracy
      - rst is the AND of a rising-edge flag (cycles 0 and 1) and the inverse of a negative-edge
        flag (mid-cycle 1 to mid-cycle 2), so it rises with cycle 0 and falls in mid-cycle 1.
-     - sequencer bench; converter at every corner
+     - logic bench; converter at every corner
      - yes
    * - R2-2
      - The correction range of half an LSB leaves no room for systematic strays from layout:
@@ -98,9 +98,9 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
      - costs margin after layout
      - Coarse correction units widen the range to about ±1.5 LSB before the array is drawn
        (DR-18); the model yield must take the extracted weights and fail when a sum clips.
-     - sequencer bench (every sum from -60 to +60, two units across bit 9); known_answer rows;
-       model_yield on the extracted array
-     - partly (model_yield not built)
+     - logic bench (every sum from -60 to +60, two units across bit 9); known_answer rows;
+       model_yield on the extracted array with its known-answer rows
+     - yes
    * - R2-3
      - A converter that ignores its input gives six equal codes on a line of zero slope, so a
        distance from the fitted line alone scores 0 LSB.
@@ -166,7 +166,7 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
        stray to 0.21 unit.
      - bit9_stray in signoff/cdac.toml; extracted terms beside the schematic's in the README;
        model_yield on the extracted weights
-     - partly (model_yield not built)
+     - yes
    * - DR-19
      - The reset budget sized the switch alone, but the reset current flows through the array
        into the drivers or the bootstrapped switches.
@@ -193,12 +193,12 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
      - Without mismatch no run drives the coarse units, so a wrong correction path passes.
      - hides a broken correction path
      - Known-answer bench with two units across bit 9, codes 510 and 513 differ by exactly 3.
-     - known_answer_term and known_answer_codes at tt; the sequencer bench with two units more
+     - known_answer_term and known_answer_codes at tt; the logic bench with two units more
        and two units less on bit 9
      - yes
    * - DR-23
      - No nearest-multiple rounding of the correction fits the cal code's span at both ends.
      - minor
      - q = (S + 15) >>> 5 after S is clipped to -47..+48.
-     - sequencer bench over every S from -60 to +60
+     - logic bench over every S from -60 to +60
      - yes

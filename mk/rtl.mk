@@ -1,4 +1,4 @@
-# Sequencer RTL: the d_cosim image for ngspice, the self-checking testbench and the cosim smoke run
+# Sequencer RTL: the d_cosim image for ngspice, the self-checking bench in the model and the cosim smoke run
 
 RTL_BUILD ?= build/rtl
 IVERILOG ?= iverilog -g2012
@@ -12,12 +12,9 @@ $(RTL_BUILD)/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -s sequencer_cosim -o $@ $^
 
-$(RTL_BUILD)/tb_sequencer.vvp: rtl/sequencer.sv tests/rtl/tb_sequencer.sv
-	mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -s tb_sequencer -o $@ $^
-
-logic-bench: $(RTL_BUILD)/tb_sequencer.vvp
-	vvp -n $<
+# The bench compiles the model and the sequencer itself, once for all of its cases
+logic-bench:
+	python3 -m slical.logic_bench
 
 cosim-smoke: $(RTL_BUILD)/sequencer_cosim.vvp
 	rm -rf $(RTL_BUILD)/smoke && mkdir -p $(RTL_BUILD)/smoke

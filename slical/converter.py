@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from slical import measure, netlist
+from slical import measure, model, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "converter.sp"
@@ -141,16 +141,31 @@ def has_mismatch(header):
     return "_mismatch" in header
 
 
+def model_agreement(folder, environment, pairs):
+    """The model at this corner and seed on the same inputs: its figures and the predicted terms.
+
+    The model runs without noise here, because the transistor deck is noiseless in transient.
+    """
+    parameters, values = model.block_parameters(environment, folder)
+    converted = model.run(folder, parameters, [volts for volts, _ in pairs], noiseless=True)
+    result = {"code_diff_lsb": max(abs(ours - theirs) for ours, (_, theirs) in zip(converted["codes"], pairs))}
+    result |= {f"model_term{bit}": converted["terms"][bit] for bit in measure.TERM_BITS}
+    result |= {f"model_code{number}": code for number, code in enumerate(converted["codes"], 1)}
+    return result, model.predicted_terms(values)
+
+
 def run(folder, header, cells, environment, calibrate_only=False, deck_text=None, fit_line=True,
-        unit_farads=None):
+        unit_farads=None, with_model=False):
     """Simulate the converter in folder and return its figures and conversions.
 
     fit_line=False leaves out dc_error_lsb, for a deck with fewer than three inputs. unit_farads
-    saves the unit capacitor run when the caller has already made it.
+    saves the unit capacitor run when the caller has already made it. with_model, for a run that
+    converts, adds the model's codes and terms at the same corner and seed and takes the predicted
+    terms from its block simulations, which see each seed's own capacitances.
     """
     deck_text = deck_text or DECK.read_text()
     predicted = None
-    if not has_mismatch(header):
+    if not has_mismatch(header) and not with_model:
         unit_farads = unit_farads or unit_capacitance(header, folder / "unit", environment)
         weights = netlist.plate_weights(cells, unit_farads)
         predicted = measure.predicted_terms(weights, weights)
@@ -159,6 +174,10 @@ def run(folder, header, cells, environment, calibrate_only=False, deck_text=None
         spice_init(folder)
     log_text, cpu_minutes = simulate(folder, environment)
     result, pairs = figures(folder, log_text, deck_text, predicted, calibrate_only, fit_line)
+    if with_model:
+        agreement, predicted = model_agreement(folder / "model", environment, pairs)
+        terms = {bit: result[f"term{bit}"] for bit in measure.TERM_BITS}
+        result |= agreement | {"term_error": measure.term_error(terms, predicted)}
     result["cpu_minutes"] = cpu_minutes
     return result, pairs
 
@@ -193,7 +212,8 @@ def main(argv=None):
     environment = dict(os.environ)
     try:
         header, cells, folder = run_inputs(environment, options.folder, "converter", options.spice)
-        result, pairs = run(folder, header, cells, environment, options.calibrate_only)
+        result, pairs = run(folder, header, cells, environment, options.calibrate_only,
+                            with_model=not options.calibrate_only)
     except (measure.MeasureError, netlist.NetlistError, OSError) as error:
         print(f"converter: {error}", file=sys.stderr)
         return 1

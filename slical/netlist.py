@@ -66,16 +66,17 @@ def split_instance(tokens):
     return positional[:-1], positional[-1].lower(), parameters
 
 
-def mim_units(text, cell="cdac"):
-    """Units of cap_cmim between the cell's top plate and each bottom-plate net, flattened.
+def top_units(text, cell="cdac"):
+    """(path, plate) of every cap_cmim unit on the cell's top plate, in netlist order.
 
-    Returns {net: units} for nets inside the cell, named as the cell names them. Every unit must
-    have the drawn unit size, so that a count is a capacitance ratio.
+    The path is the unit's instance path inside the cell, lower case and dot separated (x0, or
+    xa9.xa.xb.xa.xa.xb.xa.xa.xb.xa.xc), and the plate is the other net as the cell names it. Every
+    unit must have the drawn unit size, so that a count is a capacitance ratio.
     """
     cells = subcircuits(text)
     if cell not in cells:
         raise NetlistError(f"the netlist has no subcircuit {cell}")
-    units = defaultdict(int)
+    found = []
 
     def walk(name, mapping, path, depth):
         if depth > 20:
@@ -91,7 +92,7 @@ def mim_units(text, cell="cdac"):
                 size = tuple(number(parameters.get(key, "0")) * 1e6 for key in ("w", "l"))
                 if any(abs(got - want) > 1e-6 for got, want in zip(size, UNIT_SIZE_UM)):
                     raise NetlistError(f"{path}{tokens[0]} on the top plate is not a unit ({size[0]:g} x {size[1]:g} um)")
-                units[nodes[1] if nodes[0] == "top" else nodes[0]] += 1
+                found.append((f"{path}{tokens[0].lower()}", nodes[1] if nodes[0] == "top" else nodes[0]))
             elif model in cells:
                 inner_ports = cells[model][0]
                 if len(inner_ports) != len(nodes):
@@ -101,6 +102,17 @@ def mim_units(text, cell="cdac"):
 
     # the cell's own nets keep their names, inner ones get their instance path
     walk(cell, {}, "", 0)
+    return found
+
+
+def mim_units(text, cell="cdac"):
+    """Units of cap_cmim between the cell's top plate and each bottom-plate net, flattened.
+
+    Returns {net: units} for nets inside the cell, named as the cell names them.
+    """
+    units = defaultdict(int)
+    for _, plate in top_units(text, cell):
+        units[plate] += 1
     missing = [plate for plate in PLATES if plate not in units]
     if missing:
         raise NetlistError(f"no unit capacitors found on {', '.join(missing)} of {cell}")

@@ -5,6 +5,12 @@
 + dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + c4 c3 c2 c1 c0 dec
 
+* comparator and calibration DAC first
+* The kit draws mismatch in netlist order, so the model's block benches, which place the same
+* blocks first, see the same comparator offset and cal DAC levels as this netlist at a seed.
+xcmp vdda vssa vrefp topp topn clk dec comparator
+xcd vdda vssa vrefp vrefn c4 c3 c2 c1 c0 calp caln caldac
+
 * sampling gates
 xbp vdda vssa inp smp vgp bootstrap
 xbn vdda vssa inn smp vgn bootstrap
@@ -12,12 +18,6 @@ xbn vdda vssa inn smp vgn bootstrap
 * arrays; dp and dn are {qb, qa, bs, bt, b9..b0}
 xdp vdda vssa vrefp vrefn vcmt inp vgp rst smp dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dp10 dp11 dp12 dp13 calp topp cdac
 xdn vdda vssa vrefp vrefn vcmt inn vgn rst smp dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dn10 dn11 dn12 dn13 caln topn cdac
-
-* calibration DAC
-xcd vdda vssa vrefp vrefn c4 c3 c2 c1 c0 calp caln caldac
-
-* comparator
-xcmp vdda vssa vrefp topp topn clk dec comparator
 
 * reference decoupling, 10.8 pF: the MSB step takes about 0.6 pC from vrefp, so the
 * droop stays near 55 mV and the bench's 10 Ohm and 1 nH restore it within a few ns

@@ -1,0 +1,38 @@
+// Real-number model of the converter: the sequencer RTL drives two array sides, the calibration
+// DAC and the comparator, whose parameters come from block simulations through +parameters=FILE.
+// vinp and vinn are the two inputs in volts; they are sampled when rst falls.
+
+module slical_model (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  real         vinp,
+    input  real         vinn,
+    output logic [9:0]  code,
+    output logic        valid,
+    output logic        cal_done,
+    output logic [49:0] terms
+);
+
+    logic        rst;
+    logic        smp;
+    logic [13:0] dp;
+    logic [13:0] dn;
+    logic [4:0]  cal;
+    logic        dec;
+    real         calp;
+    real         caln;
+    real         topp;
+    real         topn;
+
+    sequencer sequencer (
+        .clk, .rst_n, .dec, .rst, .smp, .dp, .dn, .cal, .code, .valid, .cal_done, .terms
+    );
+
+    cdac_model #(.SIDE("p")) array_p (.rst, .smp, .drive(dp), .vin(vinp), .vcal(calp), .top(topp));
+    cdac_model #(.SIDE("n")) array_n (.rst, .smp, .drive(dn), .vin(vinn), .vcal(caln), .top(topn));
+
+    caldac_model caldac (.code(cal), .calp, .caln);
+
+    comparator_model comparator (.clk, .inp(topp), .inn(topn), .dec);
+
+endmodule

@@ -6,9 +6,10 @@ capacitors (bits 9 to 5) of its cap_cmim arrays against the sum of the smaller o
 errors as signed words, and subtracts them during every conversion through a resistor-string
 calibration DAC coupled onto each top plate by one unit capacitor. This is the classic self-calibration
 of a capacitor-array SAR (Lee, *Self-Calibration Techniques for Successive Approximation
-Analog-to-Digital Converters*, sections 3.6 and 6.1). It is meant to let the unit capacitor stay at
-1.2 µm (about 2.35 fF) while linearity still holds at 1.08 V. The yield over mismatch that would show
-it needs the real-number model, which is not built yet.
+Analog-to-Digital Converters*, sections 3.6 and 6.1). The unit capacitor is 1.2 µm (about 2.35 fF).
+At the kit's matching this array already meets the DNL limit uncalibrated, and the calibration
+takes its DNL from at most 0.45 LSB to at most 0.08 LSB over 40 seeds at 1.08 V and removes the
+strays of the drawn array (see doc/datasheet.rst).
 
 ```
  INP ─┬─[bootstrap P]─ vgp ─┐                      ┌──────────────┐
@@ -38,7 +39,8 @@ about ±1.5 LSB, which leaves room for the mismatch and for the strays of the dr
 | `caldac` | spice/caldac.spice | 32 rppd segments and two 5-bit transmission-gate trees built from 2:1 selectors (P takes the code, N its complement) |
 | `comparator` | spice/comparator.spice | rppd-referenced bias, PMOS-input preamplifier, StrongARM latch resting low, NOR SR latch |
 | `slical` | spice/slical.spice | top level: two bootstraps, two cdacs, the caldac, the comparator, 10.8 pF reference decoupling |
-| `sequencer` | rtl/sequencer.sv | calibration slots, SAR, correction sum split into coarse units and cal code, registered outputs |
+| `sequencer` | rtl/sequencer.sv | calibration slots, SAR, correction sum split into coarse units and cal code, registered outputs; through the kit's stock OpenROAD flow by flow/ |
+| model | model/*.sv | real-number model of the converter: each array side's charge equation, the cal DAC's level at every code, the comparator with offset and noise, around the same sequencer RTL |
 
 Two details depart from the plan. The top-plate reset switch sits on a gate boosted to VCMT + VDDA,
 because a plain switch wide enough to settle the reset loop leaked too much at ff_hot. Its booster
@@ -129,12 +131,46 @@ band and referred to the input, and the latch adds an allowance of 1 mV rms at i
 by the preamplifier gain, because ngspice cannot see the noise of a regenerating latch.
 
 The unit capacitor and a 4×4 tile are DRC clean and LVS matched in the kit's KLayout decks
-(`make unit-check`), and so is the array alone (`make array-check`). The sequencer's self-checking
-bench (`make logic-bench`, Icarus) calibrates an ideal array, arrays with bit 9 one unit heavy and two
-units heavy or light on both sides (the last two must convert the centres of codes 510 and 513
-exactly three codes apart), and arrays with mixed errors and a comparator offset. It checks the
-split of every running sum from -60 to +60 into coarse units and cal code, resets in mid-calibration
-and mid-conversion, and fails on any unknown output after reset.
+(`make unit-check`), and so is the array alone (`make array-check`).
+
+### Model
+
+The real-number model (model/) holds each array side as its charge equation: the top plate keeps the
+charge it had when rst fell and moves by the sum of each plate's capacitance times its step since
+then, over the total capacitance on the top plate. The cal DAC is its measured output at each code
+on each side, and the comparator decides on the falling edge with its offset and a fresh Gaussian
+noise draw. The model runs the same rtl/sequencer.sv. Its parameters come from block simulations at
+the run's corner and seed (slical/blocks.py): every unit capacitor of the converter deck's own
+netlist printed after parsing (the kit draws mismatch in netlist order, so these are the
+converter's own draws), the extracted wiring from each plate to the top plate, the top plate's
+parasitic from an AC run of both sides and the comparator (about 0.56 pF a side on the extracted
+array, mostly the comparator's input under differential drive), the cal DAC's outputs at every code
+(32 operating points), and the comparator_offset and comparator_noise benches. The comparator and
+the cal DAC come first in slical and in their benches, so they draw the same mismatch as in the
+converter at a seed. The long records run in Verilator (`make model`), the logic bench in Icarus.
+
+The converter bench runs the model on its own six inputs at the same corner and seed, without noise
+because the transistors are noiseless in transient, and prints code_diff_lsb and the model's terms
+beside its own. model_yield runs a code-density ramp of 64 points a code through the model at each
+of 40 seeds at 1.08 V, once calibrated and once with the stored terms forced to zero, and the
+known-answer case (two units across bit 9, with the wiring of a drawn unit). model_sndr converts 4096
+samples of a coherent 1.8994 MHz tone.
+
+### Logic
+
+The logic bench (benches/logic_bench.sv, run by slical/logic_bench.py) is a self-checking Icarus
+testbench of the sequencer around the model. It runs 14 cases, each with its own parameter file,
+and checks the calibration length, the stored terms of arrays with known errors of both signs, a
+comparator offset of +5 and -5 mV, the DC codes and the codes on both sides of every code boundary
+against values worked out from the charge equations, the centres of codes 510 and 513 with two
+units across bit 9, the split of every running sum from -60 to +60, and resets in mid-calibration
+and mid-conversion. It counts unknown outputs from the first edge after rst_n falls.
+
+`make logic-flow` (slical/logic_flow.py) runs the kit's stock OpenROAD flow on the sequencer with
+flow/config.mk and flow/sequencer.sdc: slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 %
+derate, dec timed from the falling edge so that it holds through the whole high phase, and every
+output steady 2 ns after its edge. The slacks come from one OpenSTA run a corner on the routed
+netlist and its extracted parasitics. The flow's own `make lvs` fails as installed and is not run.
 
 ### Crossings
 
@@ -168,8 +204,8 @@ step) with the slow ones; see the design notes.
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog, Magic, KLayout with the kit's decks, the IHP SG13G2 kit
-under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off
+The project needs ngspice 45, Icarus Verilog, Verilator, Yosys with slang, OpenROAD-flow-scripts
+under `$FLOW_HOME`, Magic, KLayout with the kit's decks, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off
 command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed is listed in signoff/pending, which also lists the parts not built yet.
 
@@ -177,12 +213,15 @@ failed is listed in signoff/pending, which also lists the parts not built yet.
 |---|---|
 | `bash .ci/run` | what CI runs: installs, builds, prints signoff/pending, then `make test` |
 | `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/ (slical.toml and cdac.toml) |
-| `make build` | the sequencer for d_cosim and the drawn cdac (build/rtl, build/layout) |
+| `make build` | the sequencer for d_cosim, the converter model and the drawn cdac (build/rtl, build/model, build/layout) |
 | `make converter` | installs the Python packages, builds the sequencer and runs the converter deck at typical on the schematics, printing the six codes and the calibration terms (build/converter) |
 | `make known-answer` | the known-answer bench at typical on the schematics, by hand |
 | `make crossings` | each block's shortest bench and the converter at the crossings (build/crossings/table.md) |
 | `make step-check` | the converter deck with its fast settings against the slow ones (tt) |
-| `make logic-bench` | the sequencer's self-checking Icarus bench |
+| `make model` | the converter model in Verilator (build/model/model_bench) |
+| `make logic-bench` | the sequencer's self-checking Icarus bench around the model, at typical on the schematics |
+| `make logic-flow` | the sequencer through the kit's stock OpenROAD flow, slow and fast corners (build/logic_flow) |
+| `make plots` | the datasheet's DNL, INL, stored-terms and spectrum plots from the model runs of the last `signoff run` |
 | `make layout` | draws one cdac side, the capacitor array over its switch row, into build/layout/cdac.gds |
 | `make layout-plot` | the picture of the drawn cdac in doc/figures |
 | `make unit-check` | the unit capacitor and tile through the kit's DRC and LVS |
