@@ -42,8 +42,8 @@ xwireb decb 0 cparasitic c=2f
 
 .control
 save v(vsup) v(dec)
-set low = -0.05
-set high = 0.05
+set low = -0.01
+set high = 0.01
 
 * ends of the range, each must decide its own way
 alterparam vd = $low
@@ -59,9 +59,9 @@ let last = length(v(dec)) - 1
 let decision = v(dec)[last] gt v(vsup)[0]/2
 set high_decision = "$&decision"
 
-* bisection, 12 steps leave 0.024 mV
+* bisection, 9 steps leave 0.04 mV
 if $low_decision = 0 and $high_decision = 1
-  repeat 12
+  repeat 9
     let middle = ($low + $high)/2
     set middle = "$&middle"
     alterparam vd = $middle
@@ -77,7 +77,7 @@ if $low_decision = 0 and $high_decision = 1
   let offset_mv = ($low + $high)/2*1e3
   echo "offset_mv = $&offset_mv"
 else
-  echo "offset outside -50 mV to +50 mV, or an end decided the wrong way"
+  echo "offset outside -10 mV to +10 mV, or an end decided the wrong way"
 end
 .endc
 .end

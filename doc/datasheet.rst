@@ -147,14 +147,14 @@ Performance
      - converter, every corner
    * - the same at three mismatch seeds
      - ≤ 2 LSB
-     - 0.15, 0.15, 0.46
+     - 0.55, 0.15, 0.15
      - extracted
      - converter, tt seeds 1 to 3
    * - model codes against the transistors' on the six inputs
      - ≤ 1 LSB
-     - 0 (tt), 1 (ss_cold, ss_hot, ff_hot)
+     - 1 at every corner; 1, 0, 0 at the three seeds
      - model and extracted
-     - converter, every corner
+     - converter, every corner and tt seeds 1 to 3
    * - calibrated DNL yield at 1.08 V, 40 seeds (DNL ≤ 0.8 LSB)
      - ≥ 95 %
      - 100 %
@@ -162,27 +162,27 @@ Performance
      - model_yield, tt at 1.08 V, seeds 1 to 40
    * - calibrated DNL, worst of 40 seeds
      - ≤ 0.8 LSB (stretch)
-     - 0.078 LSB
+     - 0.094 LSB
      - model
      - model_yield, tt at 1.08 V
    * - uncalibrated DNL, worst of the same seeds
      - ≤ 0.8 LSB (stretch)
-     - 0.45 LSB
+     - 0.56 LSB
      - model
      - model_yield, tt at 1.08 V
    * - calibrated INL, worst of 40 seeds
      - reported
-     - 0.072 LSB
+     - 0.067 LSB
      - model
      - model_yield, tt at 1.08 V
    * - uncalibrated INL, worst of 40 seeds
      - reported
-     - 0.27 LSB
+     - 0.30 LSB
      - model
      - model_yield, tt at 1.08 V
    * - SNDR, 1.8994 MHz at -0.5 dBFS
      - ≥ 57 dB (stretch)
-     - 61.45 to 61.46 dB (9.9 ENOB)
+     - 61.44 to 61.45 dB (9.9 ENOB)
      - model
      - model_sndr, every corner
    * - analog supply current converting at 4 MS/s
@@ -207,19 +207,24 @@ Performance
      - comparator_noise, every corner
    * - comparator offset, σ over 10 seeds
      - ≤ 5 mV
-     - 1.24 mV
+     - 0.85 mV
      - schematic
      - comparator_offset, tt seeds 1 to 10
    * - stored terms from the prediction of the simulated array
      - ≤ 3/32 LSB
-     - 1.0 to 1.6 (corners), 0.7 to 1.6 (three seeds)
+     - 1.0 to 1.6 (corners), 0.7 to 1.9 (three seeds)
      - extracted
      - converter, every corner and tt seeds 1 to 3
+   * - model's stored terms from the prediction, calibrated without noise
+     - ≤ 3/32 LSB
+     - 0.42 to 1.0
+     - model
+     - model_sndr, every corner
    * - known answer, E_9 with two units across bit 9
      - 32 ± 2 above prediction
-     - 33.3 (extracted), 31 to 33 over 40 seeds (model)
+     - 33.3 (extracted), 32 at every corner and 31 to 33 over 40 seeds (model)
      - extracted and model
-     - known_answer at tt; model_yield, tt at 1.08 V
+     - known_answer at tt; model_sndr, every corner; model_yield, tt at 1.08 V
    * - known answer, codes at the centres of 510 and 513
      - exactly 3 apart
      - 3 (extracted), 3 at every seed (model)
@@ -256,14 +261,15 @@ What the calibration buys
 -------------------------
 
 At this unit size the array already meets the DNL limit without calibration. Over the 40 seeds at
-1.08 V the model's uncalibrated DNL is at most 0.45 LSB, so every seed would pass the 0.8 LSB row
-uncalibrated too. Calibration brings the worst DNL down to 0.078 LSB and the worst INL from
-0.27 to 0.072 LSB. It also takes out the systematic strays of the drawn array: bit 9 is about 0.2
-unit light on each side, and every corner stores E_9 of -2 (transistors) or -3 (model) for it.
+1.08 V the model's uncalibrated DNL is at most 0.56 LSB, so every seed would pass the 0.8 LSB row
+uncalibrated too. Calibration brings the worst DNL down to 0.094 LSB and the worst INL from
+0.30 to 0.067 LSB. It also takes out the systematic strays of the drawn array: bit 9 is about 0.2
+unit light on each side, and every corner stores E_9 of -2 (transistors) or -2 to -3 (model)
+for it.
 What it does not buy here is yield. The uncalibrated DNL scales with the unit's mismatch, which
 grows as the inverse square root of its area, so only a unit of about a quarter of this area, or a
-matching figure twice as bad, would bring the worst of these seeds near 0.9 LSB (an estimate from
-the model's figures, not a run). The calibration does not correct the comparator offset, which
+matching figure twice as bad, would bring the worst of these seeds to about 1.1 LSB (an estimate
+from the model's figures, not a run). The calibration does not correct the comparator offset, which
 shifts every code alike, nor the gain.
 
 Plots

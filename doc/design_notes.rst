@@ -311,3 +311,19 @@ clean but took 8 min 12 s (14.3 CPU minutes). The platform's track script swaps 
 pitches of the technology LEF on Metal1 to Metal4, and tracks that follow the LEF brought the run to
 3 min 29 s. A global-routing layer adjustment of 0.3 saved a tenth more. Synthesis maps for area,
 which gave 18.5k µm² of cells against 23.3k µm² and 0.80 ns of setup slack against 0.65 ns.
+
+CI time of the model benches
+----------------------------
+The first CI run with the model used 205 CPU minutes, about 105 minutes on a 2-core machine. Each
+model run took about 30 s of block simulations, and the cal DAC deck alone took 10 s of that: it
+held a comparator ahead of the cal DAC so that the resistors would draw the converter's own
+mismatch, and the latch made every one of its 32 operating points fall back to gmin stepping.
+Without it the deck takes 0.5 s, and the cal DAC's levels are drawn afresh, which moves them by far
+less than a step. The offset bench now starts its bisection at ±10 mV (about 12 σ) and stops after
+9 steps (0.04 mV), which saves 3 of its 14 transients.
+The sampling_track and reset_residue benches took 6 and 3.5 CPU minutes a corner, because their
+20 ps output step also limited the internal step, and the planted bootstrap fault runs sampling_track
+again at every corner. A 100 ps step limit gave the same figures within 0.0003 LSB (tracking) and
+0.0001 LSB (residue), and the leakage within 0.003 LSB (0.031 against 0.034 at ff_hot), in 2.6 and
+1.5 minutes. The same limit moved cdac_settle's figure by up to 0.007 LSB, because it follows the
+reference's ringing through 1 nH, so that bench keeps its 20 ps.

@@ -86,11 +86,6 @@ vc1 c1_s 0 0
 rc1 c1_s c1 50
 vc0 c0_s 0 0
 rc0 c0_s c0 50
-* The comparator comes first, as in slical, so that the cal DAC's resistors draw the converter's
-* own mismatch at a seed. Its clock is held high.
-xcmp vdda 0 vrefp vcm vcm vdda dec comparator
-vcm vcm_s 0 0.4
-rcm vcm_s vcm 10
 xcd vdda 0 vrefp vrefn c4 c3 c2 c1 c0 calp caln caldac
 
 * next stage: the cal unit of each side

@@ -5,10 +5,12 @@
 + dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + c4 c3 c2 c1 c0 dec
 
-* comparator and calibration DAC first
-* The kit draws mismatch in netlist order, so the model's block benches, which place the same
-* blocks first, see the same comparator offset and cal DAC levels as this netlist at a seed.
+* comparator first
+* The kit draws mismatch in netlist order, so the comparator benches, which also place it first,
+* see the same comparator offset as this netlist at a seed.
 xcmp vdda vssa vrefp topp topn clk dec comparator
+
+* calibration DAC
 xcd vdda vssa vrefp vrefn c4 c3 c2 c1 c0 calp caln caldac
 
 * sampling gates

@@ -84,7 +84,7 @@ def test_printed_values():
     ("noise_mv = 0.22x\n", "is not a number"),
     ("noise_mv = nan\n", "is nan"),
     ("noise_mv = 2.1e-04,3.0e-05\n", "is not a number"),
-    ("offset outside -50 mV to +50 mV, or an end decided the wrong way\n", "printed no noise_mv"),
+    ("offset outside -10 mV to +10 mV, or an end decided the wrong way\n", "printed no noise_mv"),
 ])
 def test_printed_garbled(log, message):
     with pytest.raises(MeasureError, match=message):

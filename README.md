@@ -8,8 +8,8 @@ calibration DAC coupled onto each top plate by one unit capacitor. This is the c
 of a capacitor-array SAR (Lee, *Self-Calibration Techniques for Successive Approximation
 Analog-to-Digital Converters*, sections 3.6 and 6.1). The unit capacitor is 1.2 µm (about 2.35 fF).
 At the kit's matching this array already meets the DNL limit uncalibrated, and the calibration
-takes its DNL from at most 0.45 LSB to at most 0.08 LSB over 40 seeds at 1.08 V and removes the
-strays of the drawn array (see doc/datasheet.rst).
+takes its DNL from at most 0.56 LSB to at most 0.094 LSB over 40 seeds at 1.08 V (model) and removes
+the strays of the drawn array (see doc/datasheet.rst).
 
 ```
  INP ─┬─[bootstrap P]─ vgp ─┐                      ┌──────────────┐
@@ -86,45 +86,71 @@ drivers (see the design notes).
 
 ## Results
 
-The figures below come from the `signoff run signoff/slical.toml` of a CI run (`bash .ci/run` on a
-clean clone; both CI runs gave the same figures), which runs each bench at the four locked corners and the mismatch rows at tt. The cdac is simulated from its
-extracted layout (capacitance only), the other blocks from their schematics (transistors with
-junction areas and estimated wire loads). The converter runs from power-up with the sequencer's RTL
-in d_cosim.
+The figures below come from the `signoff run signoff/slical.toml` of the last CI run (`bash .ci/run`
+on a clean clone), which runs each bench at the four locked corners and the mismatch rows at tt.
+The cdac is simulated from its extracted layout (capacitance only), the other blocks from their
+schematics (transistors with junction areas and estimated wire loads). The converter runs from
+power-up with the sequencer's RTL in d_cosim. The model takes the same extracted cdac and block
+schematics through its block simulations. doc/datasheet.rst gives every figure with its view and run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | calibration length (converter) | ≤ 96 cycles | 75 | 75 | 75 | 75 |
 | six DC codes from the fitted line (converter) | ≤ 2 LSB | 0.15 | 0.15 | 0.15 | 0.67 |
-| same, three mismatch seeds at tt (converter) | ≤ 2 LSB | 0.15, 0.15, 0.46 | | | |
-| stored terms E_9..E_5 (converter) | reported | -2 1 1 0 0 | -2 1 1 0 0 | -2 2 1 0 0 | -2 3 2 1 0 |
+| same, three mismatch seeds at tt (converter) | ≤ 2 LSB | 0.55, 0.15, 0.15 | | | |
+| model codes against the transistors' (converter) | ≤ 1 LSB | 1 | 1 | 1 | 1 |
+| stored terms E_9..E_5, transistors (converter) | reported | -2 1 1 0 0 | -2 1 1 0 0 | -2 2 1 0 0 | -2 3 2 1 0 |
+| stored terms E_9..E_5, model (converter) | reported | -3 2 1 0 0 | -2 1 1 0 0 | -3 2 1 0 0 | -3 2 1 1 0 |
 | stored terms from the prediction (converter) | ≤ 3/32 LSB | 1.3 | 1.0 | 1.0 | 1.6 |
+| same, three mismatch seeds at tt (converter) | ≤ 3/32 LSB | 1.6, 0.7, 1.9 | | | |
 | known answer, E_9 above the prediction (known_answer) | 32 ± 2 | 33.3 | | | |
 | known answer, codes at the centres of 510 and 513 (known_answer) | exactly 3 apart | 510, 513 | | | |
 | VDDA current converting (converter) | ≤ 500 µA (tt) | 181 µA | 132 µA | 146 µA | 234 µA |
 | VREFP current (converter) | reported | 71 µA | 68 µA | 68 µA | 75 µA |
 | comparator delay at 1 mV (comparator_delay) | ≤ 4 ns | 0.78 ns | 1.39 ns | 1.35 ns | 0.50 ns |
 | comparator noise, .noise estimate (comparator_noise) | ≤ 0.8 mV | 0.22 mV | 0.20 mV | 0.25 mV | 0.25 mV |
-| comparator offset, σ over 10 seeds (comparator_offset) | ≤ 5 mV | 1.23 mV | | | |
+| comparator offset, σ over 10 seeds (comparator_offset) | ≤ 5 mV | 0.85 mV | | | |
 | cal DAC settling at code 16, 8 ns (caldac_settle) | ≤ 1/64 LSB | 0.0034 | 0.0058 | 0.0061 | 0.0025 |
 | sampled charge error after a full-scale step (sampling_track) | ≤ 0.25 LSB | 0.005 | 0.009 | 0.008 | 0.006 |
 | reset leakage, first bit cycle at full scale (sampling_track) | ≤ 0.1 LSB | 0.006 | 0.001 | 0.002 | 0.034 |
 | top-plate residue at the sampling instant (reset_residue) | ≤ 0.05 LSB | 0.0007 | 0.004 | 0.002 | 0.0015 |
 | MSB step settling, 8 ns (cdac_settle) | ≤ 0.25 LSB | 0.037 | 0.081 | 0.012 | 0.142 |
+| model SNDR, 1.8994 MHz at -0.5 dBFS (model_sndr) | ≥ 57 dB (stretch) | 61.44 dB | 61.45 dB | 61.45 dB | 61.45 dB |
+| model terms from the prediction, no noise (model_sndr) | ≤ 3/32 LSB | 0.46 | 1.0 | 0.42 | 0.64 |
+| model known answer, E_9 shift (model_sndr) | 32 ± 2 | 32 | 32 | 32 | 32 |
 
-The predicted terms come from the netlist that the run simulates: on the extracted array they hold
-the strays above (E_9 = -3.3, E_8 = +1.8, E_7 = +0.9 at tt), so the stored terms follow the layout
-while the row still catches a dynamic error. On the schematic (`signoff sim signoff/slical.toml
-converter --corner tt --schematic`, with the final cdac sizes but the earlier 14 µm bootstrap
-capacitor) the same converter stored 1 -1 0 0 0 (term_error 1, dc_error 0.15 LSB, 7.7 CPU min while
-`make crossings` ran alongside). The three seeds at tt stored 1 -4 2 1 0, -4 2 0 1 1 and -4 2 0 0 0.
-The codes of the six inputs (-0.83 to +0.88 V) were 86, 245, 424, 624, 793 and 962 at tt, ss_cold
-and ss_hot, with 425 in place of 424 at ff_hot. The known-answer bench adds two units across bit 9
-on each side, with the mean wiring of a drawn unit, and stored E_9..E_5 = 30 -15 -7 -4 -2. The rows
-other than the converter's and the comparator's delay and noise are the project's own, taken from
-the budgets of the architecture. The sampling bench also prints the top plates' range (-0.04 to 1.00
-V over the corners) and the reset switch's largest terminal voltage to ground (1.53 V at ff_hot),
-which no row bounds yet.
+The model's records at 40 seeds, tt at 1.08 V (model_yield):
+
+| figure | limit | worst | range |
+|---|---|---|---|
+| seeds with calibrated DNL ≤ 0.8 LSB | ≥ 95 % | 100 % (40 of 40) | |
+| calibrated DNL | ≤ 0.8 LSB (stretch) | 0.094 LSB | 0.031 to 0.094 |
+| uncalibrated DNL | ≤ 0.8 LSB (stretch) | 0.56 LSB | 0.047 to 0.56 |
+| calibrated INL | reported | 0.067 LSB | 0.030 to 0.067 |
+| uncalibrated INL | reported | 0.30 LSB | 0.034 to 0.30 |
+| known answer, E_9 shift | 32 ± 2 | | 31 to 33 |
+| known answer, codes of 510 and 513 | exactly 3 apart | | 3 at every seed |
+
+The logic (logic_bench in Icarus, logic_flow through OpenROAD):
+
+| figure | limit | value |
+|---|---|---|
+| logic bench failures | 0 | 0 (14 cases) |
+| unknown outputs after reset | 0 | 0 |
+| route violations | 0 | 0 |
+| worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 0.80 ns (slow) |
+| worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.11 ns (fast) |
+
+The predicted terms come from the netlist that the run simulates. On the extracted array they hold
+the strays of the layout (E_9 = -3.3, E_8 = +1.8, E_7 = +0.9 at tt), so the stored terms follow the
+layout while the row still catches a dynamic error. At the mismatch seeds the block simulations read
+every unit capacitor of the converter's own netlist, so the prediction holds that seed's draws. The
+model runs without noise in the converter bench, because the transistors are noiseless in
+transient. The input at -0.83 V lies 0.04 LSB above the transition between codes 86 and 87, so
+the model and the transistors can part there by one code. At the three seeds the model's codes were within 1, 0 and 0 codes of the transistors' and its terms within 2 of theirs. The comparator comes first in slical and in its benches, so the model's comparator has the converter's own offset at a seed. The rows other than the
+specification's are the project's own, taken from the budgets of the architecture. The sampling
+bench also prints the top plates' range (-0.04 to 1.00 V over the corners) and the reset switch's
+largest terminal voltage to ground (1.53 V at ff_hot), which no row bounds yet.
 
 The comparator noise is an estimate from .noise. The preamplifier's noise is integrated over its
 band and referred to the input, and the latch adds an allowance of 1 mV rms at its inputs divided
@@ -145,9 +171,9 @@ netlist printed after parsing (the kit draws mismatch in netlist order, so these
 converter's own draws), the extracted wiring from each plate to the top plate, the top plate's
 parasitic from an AC run of both sides and the comparator (about 0.56 pF a side on the extracted
 array, mostly the comparator's input under differential drive), the cal DAC's outputs at every code
-(32 operating points), and the comparator_offset and comparator_noise benches. The comparator and
-the cal DAC come first in slical and in their benches, so they draw the same mismatch as in the
-converter at a seed. The long records run in Verilator (`make model`), the logic bench in Icarus.
+(32 operating points), and the comparator_offset and comparator_noise benches. The comparator comes
+first in slical and in its benches, so it draws the same mismatch as in the converter at a seed.
+The cal DAC's own deck draws its resistors afresh, which moves its levels by far less than a step. The long records run in Verilator (`make model`), the logic bench in Icarus.
 
 The converter bench runs the model on its own six inputs at the same corner and seed, without noise
 because the transistors are noiseless in transient, and prints code_diff_lsb and the model's terms
@@ -235,5 +261,7 @@ measured).
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan, of the first landing and of the widened
-correction range, doc/design_notes.rst the failures met while designing.
+doc/datasheet.rst is the datasheet: pins, timing, operating conditions and every figure with its
+limit, its view and its run, with the plots of the model runs. doc/design_review.rst holds the
+review of the plan, of the first landing and of the widened correction range, doc/design_notes.rst
+the failures met while designing.
