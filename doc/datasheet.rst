@@ -182,7 +182,7 @@ Performance
      - model_yield, tt at 1.08 V
    * - SNDR, 1.8994 MHz at -0.5 dBFS
      - ≥ 57 dB (stretch)
-     - 61.44 to 61.45 dB (9.9 ENOB)
+     - 61.45 to 61.46 dB (9.9 ENOB)
      - model
      - model_sndr, every corner
    * - analog supply current converting at 4 MS/s
@@ -207,7 +207,7 @@ Performance
      - comparator_noise, every corner
    * - comparator offset, σ over 10 seeds
      - ≤ 5 mV
-     - 0.85 mV
+     - 0.83 mV
      - schematic
      - comparator_offset, tt seeds 1 to 10
    * - stored terms from the prediction of the simulated array

@@ -321,9 +321,11 @@ mismatch, and the latch made every one of its 32 operating points fall back to g
 Without it the deck takes 0.5 s, and the cal DAC's levels are drawn afresh, which moves them by far
 less than a step. The offset bench now starts its bisection at ±10 mV (about 12 σ) and stops after
 9 steps (0.04 mV), which saves 3 of its 14 transients.
+
 The sampling_track and reset_residue benches took 6 and 3.5 CPU minutes a corner, because their
 20 ps output step also limited the internal step, and the planted bootstrap fault runs sampling_track
 again at every corner. A 100 ps step limit gave the same figures within 0.0003 LSB (tracking) and
 0.0001 LSB (residue), and the leakage within 0.003 LSB (0.031 against 0.034 at ff_hot), in 2.6 and
 1.5 minutes. The same limit moved cdac_settle's figure by up to 0.007 LSB, because it follows the
-reference's ringing through 1 nH, so that bench keeps its 20 ps.
+reference's ringing through 1 nH, so that bench keeps its 20 ps. With these changes CI took 157 CPU
+minutes (1671 s on 8 cores) with the same verdicts.

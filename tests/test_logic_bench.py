@@ -12,7 +12,7 @@ ideal_array: dnl 0.0303 LSB over 1022 codes, limit 0.3000 LSB
 failures = 1
 unknown_outputs = 2
 checks = 8
-/work/main/benches/logic_bench.sv:304: $finish called at 3115683 (1ps)
+benches/logic_bench.sv:304: $finish called at 3115683 (1ps)
 """
 
 

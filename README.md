@@ -100,7 +100,7 @@ schematics through its block simulations. doc/datasheet.rst gives every figure w
 | same, three mismatch seeds at tt (converter) | ≤ 2 LSB | 0.55, 0.15, 0.15 | | | |
 | model codes against the transistors' (converter) | ≤ 1 LSB | 1 | 1 | 1 | 1 |
 | stored terms E_9..E_5, transistors (converter) | reported | -2 1 1 0 0 | -2 1 1 0 0 | -2 2 1 0 0 | -2 3 2 1 0 |
-| stored terms E_9..E_5, model (converter) | reported | -3 2 1 0 0 | -2 1 1 0 0 | -3 2 1 0 0 | -3 2 1 1 0 |
+| stored terms E_9..E_5, model (converter) | reported | -3 2 1 0 0 | -3 2 1 0 0 | -2 1 1 0 0 | -3 2 1 1 0 |
 | stored terms from the prediction (converter) | ≤ 3/32 LSB | 1.3 | 1.0 | 1.0 | 1.6 |
 | same, three mismatch seeds at tt (converter) | ≤ 3/32 LSB | 1.6, 0.7, 1.9 | | | |
 | known answer, E_9 above the prediction (known_answer) | 32 ± 2 | 33.3 | | | |
@@ -109,14 +109,14 @@ schematics through its block simulations. doc/datasheet.rst gives every figure w
 | VREFP current (converter) | reported | 71 µA | 68 µA | 68 µA | 75 µA |
 | comparator delay at 1 mV (comparator_delay) | ≤ 4 ns | 0.78 ns | 1.39 ns | 1.35 ns | 0.50 ns |
 | comparator noise, .noise estimate (comparator_noise) | ≤ 0.8 mV | 0.22 mV | 0.20 mV | 0.25 mV | 0.25 mV |
-| comparator offset, σ over 10 seeds (comparator_offset) | ≤ 5 mV | 0.85 mV | | | |
+| comparator offset, σ over 10 seeds (comparator_offset) | ≤ 5 mV | 0.83 mV | | | |
 | cal DAC settling at code 16, 8 ns (caldac_settle) | ≤ 1/64 LSB | 0.0034 | 0.0058 | 0.0061 | 0.0025 |
 | sampled charge error after a full-scale step (sampling_track) | ≤ 0.25 LSB | 0.005 | 0.009 | 0.008 | 0.006 |
-| reset leakage, first bit cycle at full scale (sampling_track) | ≤ 0.1 LSB | 0.006 | 0.001 | 0.002 | 0.034 |
-| top-plate residue at the sampling instant (reset_residue) | ≤ 0.05 LSB | 0.0007 | 0.004 | 0.002 | 0.0015 |
+| reset leakage, first bit cycle at full scale (sampling_track) | ≤ 0.1 LSB | 0.003 | 0.00002 | 0.001 | 0.031 |
+| top-plate residue at the sampling instant (reset_residue) | ≤ 0.05 LSB | 0.0006 | 0.004 | 0.002 | 0.0016 |
 | MSB step settling, 8 ns (cdac_settle) | ≤ 0.25 LSB | 0.037 | 0.081 | 0.012 | 0.142 |
-| model SNDR, 1.8994 MHz at -0.5 dBFS (model_sndr) | ≥ 57 dB (stretch) | 61.44 dB | 61.45 dB | 61.45 dB | 61.45 dB |
-| model terms from the prediction, no noise (model_sndr) | ≤ 3/32 LSB | 0.46 | 1.0 | 0.42 | 0.64 |
+| model SNDR, 1.8994 MHz at -0.5 dBFS (model_sndr) | ≥ 57 dB (stretch) | 61.45 dB | 61.45 dB | 61.46 dB | 61.45 dB |
+| model terms from the prediction, no noise (model_sndr) | ≤ 3/32 LSB | 0.46 | 0.42 | 1.0 | 0.64 |
 | model known answer, E_9 shift (model_sndr) | 32 ± 2 | 32 | 32 | 32 | 32 |
 
 The model's records at 40 seeds, tt at 1.08 V (model_yield):
@@ -125,9 +125,9 @@ The model's records at 40 seeds, tt at 1.08 V (model_yield):
 |---|---|---|---|
 | seeds with calibrated DNL ≤ 0.8 LSB | ≥ 95 % | 100 % (40 of 40) | |
 | calibrated DNL | ≤ 0.8 LSB (stretch) | 0.094 LSB | 0.031 to 0.094 |
-| uncalibrated DNL | ≤ 0.8 LSB (stretch) | 0.56 LSB | 0.047 to 0.56 |
-| calibrated INL | reported | 0.067 LSB | 0.030 to 0.067 |
-| uncalibrated INL | reported | 0.30 LSB | 0.034 to 0.30 |
+| uncalibrated DNL | ≤ 0.8 LSB (stretch) | 0.56 LSB | 0.031 to 0.56 |
+| calibrated INL | reported | 0.067 LSB | 0.025 to 0.067 |
+| uncalibrated INL | reported | 0.30 LSB | 0.033 to 0.30 |
 | known answer, E_9 shift | 32 ± 2 | | 31 to 33 |
 | known answer, codes of 510 and 513 | exactly 3 apart | | 3 at every seed |
 
@@ -145,12 +145,15 @@ The predicted terms come from the netlist that the run simulates. On the extract
 the strays of the layout (E_9 = -3.3, E_8 = +1.8, E_7 = +0.9 at tt), so the stored terms follow the
 layout while the row still catches a dynamic error. At the mismatch seeds the block simulations read
 every unit capacitor of the converter's own netlist, so the prediction holds that seed's draws. The
-model runs without noise in the converter bench, because the transistors are noiseless in
-transient. The input at -0.83 V lies 0.04 LSB above the transition between codes 86 and 87, so
-the model and the transistors can part there by one code. At the three seeds the model's codes were within 1, 0 and 0 codes of the transistors' and its terms within 2 of theirs. The comparator comes first in slical and in its benches, so the model's comparator has the converter's own offset at a seed. The rows other than the
-specification's are the project's own, taken from the budgets of the architecture. The sampling
-bench also prints the top plates' range (-0.04 to 1.00 V over the corners) and the reset switch's
-largest terminal voltage to ground (1.53 V at ff_hot), which no row bounds yet.
+model runs without noise in the converter bench, because the transistors are noiseless in transient.
+The input at -0.83 V lies 0.04 LSB above the transition between codes 86 and 87, so the model and
+the transistors can part there by one code. At the three seeds the model's codes were within 1, 0
+and 0 codes of the transistors' and its terms within 2 of theirs. The comparator comes first in
+slical and in its benches, so the model's comparator has the converter's own offset at a seed. The
+rows other than the specification's are the project's own, taken from the budgets of the
+architecture. The sampling bench also prints the top plates' range (-0.04 to 1.00 V over the
+corners) and the reset switch's largest terminal voltage to ground (1.53 V at ff_hot), which no row
+bounds yet.
 
 The comparator noise is an estimate from .noise. The preamplifier's noise is integrated over its
 band and referred to the input, and the latch adds an allowance of 1 mV rms at its inputs divided
@@ -167,13 +170,14 @@ then, over the total capacitance on the top plate. The cal DAC is its measured o
 on each side, and the comparator decides on the falling edge with its offset and a fresh Gaussian
 noise draw. The model runs the same rtl/sequencer.sv. Its parameters come from block simulations at
 the run's corner and seed (slical/blocks.py): every unit capacitor of the converter deck's own
-netlist printed after parsing (the kit draws mismatch in netlist order, so these are the
-converter's own draws), the extracted wiring from each plate to the top plate, the top plate's
-parasitic from an AC run of both sides and the comparator (about 0.56 pF a side on the extracted
-array, mostly the comparator's input under differential drive), the cal DAC's outputs at every code
-(32 operating points), and the comparator_offset and comparator_noise benches. The comparator comes
-first in slical and in its benches, so it draws the same mismatch as in the converter at a seed.
-The cal DAC's own deck draws its resistors afresh, which moves its levels by far less than a step. The long records run in Verilator (`make model`), the logic bench in Icarus.
+netlist printed after parsing (the kit draws mismatch in netlist order, so these are the converter's
+own draws), the extracted wiring from each plate to the top plate, the top plate's parasitic from an
+AC run of both sides and the comparator (about 0.56 pF a side on the extracted array, mostly the
+comparator's input under differential drive), the cal DAC's outputs at every code (32 operating
+points), and the comparator_offset and comparator_noise benches. The comparator comes first in
+slical and in its benches, so it draws the same mismatch as in the converter at a seed. The cal
+DAC's own deck draws its resistors afresh, which moves its levels by far less than a step. The long
+records run in Verilator (`make model`), the logic bench in Icarus.
 
 The converter bench runs the model on its own six inputs at the same corner and seed, without noise
 because the transistors are noiseless in transient, and prints code_diff_lsb and the model's terms
@@ -222,18 +226,21 @@ the reset residue at 0.066 LSB at ss, -40 C, 1.08 V with fast passives (see the 
 
 ### Run time
 
-In the second CI run below (nothing else running on the 8-core machine) the converter deck, the
-longest run, took 10.0 CPU minutes at tt, 9.7 at ss_cold, 8.7 at ss_hot and 10.3 at ff_hot on the
-extracted array (one thread each, eight runs side by side), 9.6 to 10.5 at the three seeds, and the
-shorter known-answer run 6.4. `make step-check` compares the deck's settings (xtrtol=7 and a 1 ns
-step) with the slow ones; see the design notes.
+In the last CI run (nothing else running on the 8-core machine) the converter deck, the longest
+run, took 9.4 CPU minutes at tt, 9.6 at ss_cold, 8.7 at ss_hot and 10.2 at ff_hot on the extracted
+array (one thread each, eight runs side by side), 9.6 to 9.7 at the three seeds, and the shorter
+known-answer run 5.2. Each model run adds about 20 s of block simulations. `make step-check`
+compares the converter deck's settings (xtrtol=7 and a 1 ns step) with the slow ones; see the design
+notes, which also give the step limits of the sampling and reset benches.
 
 ## Use
 
 The project needs ngspice 45, Icarus Verilog, Verilator, Yosys with slang, OpenROAD-flow-scripts
-under `$FLOW_HOME`, Magic, KLayout with the kit's decks, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off
-command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
-failed is listed in signoff/pending, which also lists the parts not built yet.
+under `$FLOW_HOME`, Magic, KLayout with the kit's decks, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that all that failed is
+listed in signoff/pending. That file also lists the project's own open items, which signoff does
+not judge: today only the device-stress check, which has no bench yet.
 
 | command | what it does |
 |---|---|
@@ -254,10 +261,19 @@ failed is listed in signoff/pending, which also lists the parts not built yet.
 | `make array-check` | the capacitor array alone through the kit's DRC and LVS |
 
 CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) ended SIGNOFF PASS for cdac and
-SIGNOFF OPEN for slical, with the figures above, in two runs: 2033 s of wall time while `make
-crossings` ran alongside, and 1509 s alone. A `signoff run signoff/slical.toml` just before the last
-bootstrap change used 133 CPU minutes, so about 70 minutes is expected on a 2-core machine (not
-measured).
+for slical, with the figures above, in 1671 s of wall time and 157 CPU minutes, so about 80 minutes
+is expected on a 2-core machine (not measured). The run before the last speed-ups (the cal DAC deck,
+the offset bisection and the step limits, see the design notes) took 2054 s and 205 CPU minutes with
+the same verdicts.
+
+`signoff run signoff/cdac.toml --release` and `signoff run signoff/slical.toml --release`, run at the
+same commit from the working copy, where the locked limits are compared (a clean clone has no copy
+of them, so its lock check is not applicable), both ended SIGNOFF PASS. For cdac: lock, lvs, pex,
+spec (2 items), drc and faults passed, with lef, rebuilt and goals not applicable. For slical: lock
+(2 items), spec (27 items, 1179 s) and faults (3 items, 663 s) passed, with logic, liberty, arcs,
+reference, rebuilt and goals not applicable, because the converter is judged by its own benches and
+its model rather than by a Liberty view. The figures were those of the CI run above, and the plots in
+doc/figures come from this release run's model runs (`make plots`).
 
 ## Documents
 
