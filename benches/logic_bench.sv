@@ -14,6 +14,7 @@ module logic_bench;
 
     logic        clk = 1'b0;
     logic        rst_n;
+    logic        noisy = 1'b0;
     real         vinp = COMMON_MODE;
     real         vinn = COMMON_MODE;
     logic [9:0]  code;

@@ -202,3 +202,98 @@ does about it, and the run that covers it. "Runs" says whether that run exists i
      - q = (S + 15) >>> 5 after S is clipped to -47..+48.
      - logic bench over every S from -60 to +60
      - yes
+
+Review of the landed converter and of background recalibration
+---------------------------------------------------------------
+
+The landed converter was read again, netlists, benches, RTL, model and layout scripts, with full-scale
+stress decks, model runs at the 40 seeds of a CI run and the converter's waveforms at ff_hot. The
+background recalibration that the specification leaves for later was planned and that plan was
+reviewed from the specification and the plan alone. DR-27 to DR-32 belong to the background
+recalibration, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 16 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - DR-24
+     - The model's comparator noise and kT/C never reached a decision. Under Verilator the seed of
+       ``$dist_normal`` was not written back, so every decision got the same draw and the offset
+       slot cancelled it. The published calibrated DNL (0.094 LSB worst) and SNDR (61.45 dB) were
+       noiseless figures.
+     - false datasheet figures
+     - An xorshift64* and Box-Muller source whose state the model keeps and reads
+       (model/gaussian_source.sv), the same draws in Verilator and Icarus; model_yield and
+       model_sndr rerun with the noise working.
+     - tests/test_noise.py (mean, sigma, tail share and repeats in both simulators); model_noise
+       at every corner (rows model_noise_step and model_noise_sigma); model_yield, model_sndr
+     - yes
+   * - DR-25
+     - The model bench printed the stored terms when cal_done rose, which Verilator can run before
+       the registers of that edge are written, so E_5 printed 0 at every seed.
+     - wrong figures
+     - The bench reads the terms on the falling edge after cal_done, as the cosim wrapper does.
+     - model_known_answer_bit5 (one unit across bit 5 on each side moves E_5 by 31) at every
+       corner
+     - yes
+   * - DR-26
+     - The device-stress item was judged against 1.32 V, named the wrong node and counted a
+       boosted gate to ground. The kit rates thin-oxide gates at 1.65 V at 125 C (*SG13G2 Process
+       Specification*, sections 2.1 to 2.3).
+     - unbounded reliability item
+     - A bench that drives full-scale inputs and steps through the whole converter and prints the
+       largest gate to source, gate to drain, drain to source and, without a channel, gate to bulk
+       of every MOS.
+     - device_stress at every corner; the crossing at ff, -40 C, 1.32 V in ``make crossings``
+     - yes
+   * - DR-27
+     - A background yield row at the specification's 0.8 LSB passes a loop that never updates.
+     - blocks the background rows
+     - Mean calibrated DNL over the 40 seeds after 32 background rounds at most 0.12 LSB, each read
+       on a ramp whose own spread stays below 0.02 LSB.
+     - background_yield (background recalibration, not built yet)
+     - no
+   * - DR-28
+     - Temperature moves the model's weights only through effects that every unit shares, so a
+       frozen loop matches the terms at both ends of the range.
+     - blocks the tracking row
+     - The parameters step from -40 C to 85 C together with one extra unit across bit 9 on each
+       side; E_9 must move by 16(1 - (15/16)^n) ± 1.
+     - background_tracking (background recalibration, not built yet)
+     - no
+   * - DR-29
+     - Raising bg_req for the first two inputs in their old order puts small codes before the
+       background slots, while code 1023 into the offset slot kicks 1.55 V.
+     - hides a failure
+     - Inputs in the order 0.88, -0.83, -0.52, -0.17, 0.22, 0.55 V; reset_residue adds the kick of
+       code 1023 into the offset slot.
+     - converter background part; reset_residue (background recalibration, not built yet)
+     - no
+   * - DR-30
+     - Two background slots add 0.5 µs to each converter run, about 11.6 CPU minutes.
+     - costs CI time
+     - A 12-minute line for 3.65 µs; CI measured again.
+     - README CPU per corner (background recalibration, not built yet)
+     - no
+   * - DR-31
+     - Registering the tenth decision on the first edge of the next conversion loses it or takes the
+       background search's bit before a background slot.
+     - hides a 1 LSB error
+     - Each slot's tenth decision is registered on the first edge of the next slot of either kind.
+     - logic bench, conversions before and after a background slot (background recalibration, not
+       built yet)
+     - no
+   * - DR-32
+     - Recomputed terms equal the power-up terms for unchanged words only with halves rounded up
+       at each power-up halving and once at the end of the recomputation.
+     - moves settled terms
+     - The rounding is fixed in the plan.
+     - logic bench, background slots on results that do not change (background recalibration, not
+       built yet)
+     - no

@@ -1,7 +1,7 @@
 # Converter model: the real-number array, cal DAC and comparator around the sequencer RTL
 
 MODEL_BUILD ?= build/model
-MODEL_SOURCES := model/model_parameters.sv model/cdac_model.sv model/caldac_model.sv \
+MODEL_SOURCES := model/model_parameters.sv model/gaussian_source.sv model/cdac_model.sv model/caldac_model.sv \
   model/comparator_model.sv model/slical_model.sv model/model_bench.sv rtl/sequencer.sv
 
 .PHONY: model

@@ -7,6 +7,7 @@ module cdac_model #(
 ) (
     input  logic        rst,
     input  logic        smp,
+    input  logic        noisy,
     input  logic [13:0] drive,
     input  real         vin,
     input  real         vcal,
@@ -28,8 +29,8 @@ module cdac_model #(
     real sampled [PLATES];
     real sampled_cal;
     real sampled_noise;
-    integer seed;
-    bit     noiseless;
+
+    gaussian_source source ();
 
     function automatic string plate_name(int k);
         case (k)
@@ -55,10 +56,9 @@ module cdac_model #(
         vrefn       = model_parameters::lookup("vrefn");
         vcmt        = model_parameters::lookup("vcmt");
         temperature = model_parameters::lookup("temperature");
-        seed        = $rtoi(model_parameters::lookup({SIDE, ".seed"}));
         sampled_cal   = 0.0;
         sampled_noise = 0.0;
-        noiseless     = $test$plusargs("noiseless");
+        source.start(longint'(model_parameters::lookup({SIDE, ".seed"})));
     end
 
     // Bottom plates of bits 9..0 and bt follow vin while sampling; bs, qa and qb are always driven
@@ -71,8 +71,7 @@ module cdac_model #(
     always @(negedge rst) begin
         for (int k = 0; k < PLATES; k++) sampled[k] = level(k);
         sampled_cal   = vcal;
-        sampled_noise = noiseless ? 0.0 : $sqrt(1.380649e-23 * (temperature + 273.15) / total)
-                                          * $dist_normal(seed, 0, 1000000) * 1.0e-6;
+        sampled_noise = noisy ? $sqrt(1.380649e-23 * (temperature + 273.15) / total) * source.draw() : 0.0;
 
         // The block below may run first on this edge and see the last sample, so the top plate
         // is set here too. Nothing else may move before the offset slot's first decision.

@@ -9,6 +9,7 @@ module model_bench;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        noisy = 1'b0;
     real         vinp = 0.5;
     real         vinn = 0.5;
     logic [9:0]  code;
@@ -22,6 +23,7 @@ module model_bench;
 
     string  input_name;
     string  log_name;
+    string  noise_mode;
     integer input_file;
     integer log_file;
     integer edges = 0;
@@ -44,10 +46,22 @@ module model_bench;
         if (input_file == 0) $fatal(1, "model_bench: cannot open %s", input_name);
         if (log_file == 0)   $fatal(1, "model_bench: cannot write %s", log_name);
 
+        // Noise in both phases, none, or in one of them only
+        if (!$value$plusargs("noise=%s", noise_mode)) noise_mode = "all";
+        if (noise_mode != "all" && noise_mode != "none" && noise_mode != "calibration" && noise_mode != "conversion")
+            $fatal(1, "model_bench: +noise=%s is not all, none, calibration or conversion", noise_mode);
+        noisy = (noise_mode == "all" || noise_mode == "calibration");
+
         // Reset released in mid-cycle, as in the converter deck
         #(RELEASE) rst_n = 1'b1;
         wait (cal_done === 1'b1);
         $fdisplay(log_file, "cal_done cycles=%0d", edges);
+
+        // The terms are read on the next falling edge, because Verilator may run this before the
+        // registers of the cal_done edge are written. The first conversion samples half a cycle
+        // later and takes its first term on the rising edge after that.
+        @(negedge clk);
+        noisy = (noise_mode == "all" || noise_mode == "conversion");
 
         // Terms left out on request, for the uncalibrated transfer of the same array
         if ($test$plusargs("uncalibrated")) force converter.sequencer.terms = '0;

@@ -1,10 +1,12 @@
 // Real-number model of the converter: the sequencer RTL drives two array sides, the calibration
 // DAC and the comparator, whose parameters come from block simulations through +parameters=FILE.
-// vinp and vinn are the two inputs in volts; they are sampled when rst falls.
+// vinp and vinn are the two inputs in volts; they are sampled when rst falls. While noisy is high
+// the comparator and the reset switch add their noise.
 
 module slical_model (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        noisy,
     input  real         vinp,
     input  real         vinn,
     output logic [9:0]  code,
@@ -28,11 +30,11 @@ module slical_model (
         .clk, .rst_n, .dec, .rst, .smp, .dp, .dn, .cal, .code, .valid, .cal_done, .terms
     );
 
-    cdac_model #(.SIDE("p")) array_p (.rst, .smp, .drive(dp), .vin(vinp), .vcal(calp), .top(topp));
-    cdac_model #(.SIDE("n")) array_n (.rst, .smp, .drive(dn), .vin(vinn), .vcal(caln), .top(topn));
+    cdac_model #(.SIDE("p")) array_p (.rst, .smp, .noisy, .drive(dp), .vin(vinp), .vcal(calp), .top(topp));
+    cdac_model #(.SIDE("n")) array_n (.rst, .smp, .noisy, .drive(dn), .vin(vinn), .vcal(caln), .top(topn));
 
     caldac_model caldac (.code(cal), .calp, .caln);
 
-    comparator_model comparator (.clk, .inp(topp), .inn(topn), .dec);
+    comparator_model comparator (.clk, .noisy, .inp(topp), .inn(topn), .dec);
 
 endmodule

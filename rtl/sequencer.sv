@@ -63,14 +63,14 @@ module sequencer (
         logic signed [SUM_BITS-1:0] clipped;
         logic signed [SUM_BITS-1:0] coarse;
         logic signed [SUM_BITS-1:0] remainder;
-        logic signed [SUM_BITS-1:0] code_value;
+        logic [4:0]                 code_value;
         logic [1:0]                 units;
         clipped    = (sum_in < SUM_LOW) ? SUM_LOW : (sum_in > SUM_HIGH) ? SUM_HIGH : sum_in;
         coarse     = (clipped + SUM_BITS'(15)) >>> 5;
         remainder  = clipped - (coarse <<< 5);
-        code_value = SUM_BITS'(16) - remainder;
+        code_value = 5'(SUM_BITS'(16) - remainder);
         units      = (coarse > 0) ? COARSE_DOWN : (coarse < 0) ? COARSE_UP : COARSE_REST;
-        return {units, code_value[4:0]};
+        return {units, code_value};
     endfunction
 
     // E_k = (R_k - sum of the higher terms) / 2, rounded to nearest with halves going up
@@ -114,6 +114,10 @@ module sequencer (
     logic [3:0]                 bit_index;
     logic [9:0]                 trial;
     logic [9:0]                 trial_next;
+    logic [8:0]                 trial_high;
+    logic [8:0]                 code_high;
+    logic [4:0]                 search_bits;
+    logic [4:0]                 search_cal;
     logic [9:0]                 tested;
     logic signed [9:0]          term_now;
     logic signed [9:0]          term_following;
@@ -132,6 +136,11 @@ module sequencer (
     assign tested     = 10'd1 << bit_index;
     assign trial_next = (trial & ~tested) | (dec ? 10'd0 : tested) | (tested >> 1);
 
+    // Fields used by the next-state logic, apart so that it reads whole words
+    assign trial_high                = trial[9:1];
+    assign code_high                 = dp[9:1];
+    assign {search_bits, search_cal} = trial_next;
+
     // Correction for the bit under test and the next one
     always_comb begin
         term_now       = 10'sd0;
@@ -146,8 +155,8 @@ module sequencer (
     assign correction_kept    = correction(sum + SUM_BITS'(term_now) + SUM_BITS'(term_following));
     assign correction_dropped = correction(sum + SUM_BITS'(term_following));
 
-    assign new_term_kept    = error_term(offset_result, {trial[9:1], 1'b1}, sum);
-    assign new_term_dropped = error_term(offset_result, {trial[9:1], 1'b0}, sum);
+    assign new_term_kept    = error_term(offset_result, {trial_high, 1'b1}, sum);
+    assign new_term_dropped = error_term(offset_result, {trial_high, 1'b0}, sum);
     assign new_term         = dec ? new_term_dropped : new_term_kept;
 
     always_comb begin
@@ -166,9 +175,9 @@ module sequencer (
         if (cycle == LAST_CYCLE) begin
             // Last decision of the slot
             if (slot == SLOT_OFFSET) begin
-                offset_result_next = {trial[9:1], ~dec};
+                offset_result_next = {trial_high, ~dec};
             end else if (converting) begin
-                code_next  = {dp[9:1], ~dec};
+                code_next  = {code_high, ~dec};
                 valid_next = 1'b1;
             end else if (slot != SLOT_IDLE) begin
                 terms_next[(10 - slot - 5) * 10 +: 10] = new_term;
@@ -206,8 +215,8 @@ module sequencer (
                 {dp_next[13:12], cal_next} = dec ? correction_dropped : correction_kept;
                 if (!dec) sum_next = sum + SUM_BITS'(term_now);
             end else begin
-                dp_next[4:0] = trial_next[9:5];
-                cal_next     = trial_next[4:0];
+                dp_next[4:0] = search_bits;
+                cal_next     = search_cal;
             end
         end
     end

@@ -5,14 +5,13 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
-from slical import converter, netlist
+from slical import netlist, spice
 from slical.measure import MeasureError
 
-ROOT = converter.ROOT
+ROOT = spice.ROOT
 PLATES = netlist.PLATES + ("cal",)
 SIDES = {"p": "xdp", "n": "xdn"}
 CODES = 32
@@ -105,27 +104,6 @@ def caldac_control(vdd):
     return "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def printed(text, names):
-    """name -> value of the 'name = value' lines that ngspice printed, for each of names."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\S+)\s+=\s+(.*?)\s*", line)
-        if match:
-            found[match[1].lower()] = match[2]
-    values = {}
-    for name in names:
-        if name not in found:
-            raise MeasureError(f"the run printed no {name}")
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise MeasureError(f"{name} = {found[name]} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is {value}")
-        values[name] = value
-    return values
-
-
 def capacitance_name(instance, unit):
     """The vector of a cap_cmim unit's capacitor (the kit's subcircuit names it c1)."""
     return f"@c.{instance}.{unit}.c1[capacitance]"
@@ -150,7 +128,7 @@ def plate_capacitances(cells, text, prefix):
     if empty:
         raise netlist.NetlistError(f"no unit capacitors found on {', '.join(empty)}")
     names = [capacitance_name(prefix + instance, path) for instance in SIDES.values() for path, _ in units]
-    values = printed(text, names)
+    values = spice.printed(text, names)
     plates = {}
     for side, instance in SIDES.items():
         sums = {plate: couplings.get(plate, 0.0) for plate in PLATES}
@@ -163,7 +141,7 @@ def plate_capacitances(cells, text, prefix):
 def parasitics(cells, text):
     """Each side's top-plate capacitance to everything but its plates, in farads."""
     plates, _ = plate_capacitances(cells, text, "")
-    totals = printed(text, [f"total_{side}" for side in SIDES])
+    totals = spice.printed(text, [f"total_{side}" for side in SIDES])
     found = {}
     for side in SIDES:
         found[side] = totals[f"total_{side}"] - sum(plates[side].values())
@@ -178,7 +156,7 @@ def cal_levels(text):
     Their direction is not checked: a tree wired the wrong way must reach the model as it is.
     """
     names = [f"cal{side}{code}" for side in SIDES for code in range(CODES)]
-    values = printed(text, names)
+    values = spice.printed(text, names)
     outside = [name for name in names if not -0.05 < values[name] < 1.5]
     if outside:
         raise MeasureError(f"cal DAC outputs outside the references: {', '.join(outside)}")
@@ -191,10 +169,10 @@ def array_deck(units):
     The kit draws each unit's mismatch as the deck is parsed, in netlist order, so the netlist
     must stay exactly the converter's for the values to be the converter's own.
     """
-    deck = converter.DECK.read_text()
+    deck = spice.CONVERTER_DECK.read_text()
     control = re.search(r"(?mi)^\.control\b", deck)
     if not control:
-        raise MeasureError(f"{converter.DECK.name} has no .control block")
+        raise MeasureError(f"{spice.CONVERTER_DECK.name} has no .control block")
     # The instance values read 0 until an analysis has set the circuit up.
     lines = [".control", "tran 1p 2p uic"] + unit_prints(units, "xadc.") + [".endc", ".end"]
     return deck[:control.start()] + "\n".join(lines) + "\n"
@@ -206,57 +184,35 @@ def bench_deck(bench):
     return f"{title}\n.include header.spice\n.include cells.spice\n{body}"
 
 
-def simulate(folder, deck, header, cells, environment):
-    """Write deck beside the header and cells in folder, run it, and return its log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(cells)
-    (folder / "deck.sp").write_text(deck)
-    if "SPICE_USERINIT_DIR" not in environment:
-        converter.spice_init(folder)
-    # ngspice's notes on stderr can land inside a printed number, so the two streams stay apart
-    with open(folder / "deck.log", "w") as log, open(folder / "deck.err", "w") as notes:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=log, stderr=notes)
-    text = (folder / "deck.log").read_text()
-    bad = converter.NGSPICE_ERRORS.search(text + (folder / "deck.err").read_text())
-    if done.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed ({reason}); see {folder / 'deck.log'}")
-    return text
-
-
 def measure(environment, folder):
     """Run every block deck in its own subfolder of folder and return the model's values."""
-    header, cells, folder = converter.run_inputs(environment, folder, "")
-    parameters = converter.deck_parameters(header)
+    header, cells, folder = spice.run_inputs(environment, folder, "")
+    parameters = spice.deck_parameters(header)
     if "vref" not in parameters:
         raise MeasureError("the header sets no vref")
     units = netlist.top_units(cells)
 
     # array at the converter deck's own draws
     array_folder = folder / "array"
-    converter.prepare(array_folder, header, cells, (ROOT / "spice" / "slical.spice").read_text(), False,
-                      array_deck(units))
-    if "SPICE_USERINIT_DIR" not in environment:
-        converter.spice_init(array_folder)
-    text, _ = converter.simulate(array_folder, environment)
+    spice.prepare_converter(array_folder, header, cells, False, array_deck(units), environment)
+    text, _ = spice.run(array_folder, environment, "converter.sp")
     plates, unit = plate_capacitances(cells, text, "xadc.")
 
     # top-plate parasitic
     deck = PARASITIC_DECK + "\n".join(unit_prints(units, "")) + "\n.endc\n.end\n"
-    parasitic = parasitics(cells, simulate(folder / "parasitic", deck, header, cells, environment))
+    parasitic = parasitics(cells, spice.simulate(folder / "parasitic", deck, header, cells, environment))
 
     # cal DAC outputs
     if "vdd" not in parameters:
         raise MeasureError("the header sets no vdd")
     deck = CALDAC_DECK + caldac_control(parameters["vdd"])
-    levels = cal_levels(simulate(folder / "caldac", deck, header, cells, environment))
+    levels = cal_levels(spice.simulate(folder / "caldac", deck, header, cells, environment))
 
     # comparator
     comparator = {}
     for name, figure in (("offset", "offset_mv"), ("noise", "noise_mv")):
-        text = simulate(folder / name, bench_deck(BENCHES[name]), header, cells, environment)
-        comparator[name] = printed(text, [figure])[figure] * 1e-3
+        text = spice.simulate(folder / name, bench_deck(BENCHES[name]), header, cells, environment)
+        comparator[name] = spice.printed(text, [figure])[figure] * 1e-3
 
     values = {"vrefp": parameters["vref"], "vrefn": 0.0, "vcmt": VCMT, "unit": unit}
     for side in SIDES:
@@ -317,7 +273,7 @@ def main(argv=None):
     environment = dict(os.environ)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        header, _, folder = converter.run_inputs(environment, options.folder, "blocks")
+        header, _, folder = spice.run_inputs(environment, options.folder, "blocks")
         seed = header_seed(header)
         values = measure(environment, folder)
         out = Path(options.out or folder / "parameters.txt")

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "crossings" / "crossings.toml"
 CORNERS = ("ff_cold_high", "ff_hot_low", "ss_cold_fast_passives", "ff_hot_slow_passives")
 BENCHES = ("comparator_delay", "comparator_noise", "caldac_settle", "sampling_track", "cdac_settle",
-           "reset_residue", "converter")
+           "reset_residue", "device_stress", "converter")
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 
 

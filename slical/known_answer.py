@@ -10,7 +10,7 @@ import os
 import re
 import sys
 
-from slical import converter, measure, netlist
+from slical import converter, measure, netlist, spice
 
 EXTRA_UNITS = 2
 CODES = (510, 513)
@@ -69,8 +69,8 @@ def main(argv=None):
 
     environment = dict(os.environ)
     try:
-        header, cells, folder = converter.run_inputs(environment, options.folder, "known_answer")
-        unit_farads = converter.unit_capacitance(header, folder / "unit", environment)
+        header, cells, folder = spice.run_inputs(environment, options.folder, "known_answer")
+        unit_farads = spice.unit_capacitance(header, folder / "unit", environment)
         own = netlist.plate_weights(cells, unit_farads)
         baseline = measure.predicted_terms(own, own)[9]
         result, pairs = converter.run(folder, header, with_extra_units(cells, wiring=unit_wiring(cells)), environment,

@@ -413,7 +413,7 @@ def parse_counts(text, name):
 
 def run_case(folder, name):
     command = ["vvp", "-n", "logic_bench.vvp", f"+parameters={name}.parameters", f"+checks={name}.checks",
-               f"+case={name}", "+noiseless"]
+               f"+case={name}"]
     done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = folder / f"{name}.log"
     log.write_text(done.stdout)

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from slical import measure
+from slical import blocks, measure, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "model_bench"
@@ -47,8 +47,16 @@ def parse_log(text, expected):
     return result
 
 
-def run(folder, parameters, inputs, uncalibrated=False, noiseless=False, name="model"):
-    """Convert `inputs` (differential volts) after a calibration; parameters is the file's text."""
+NOISE_MODES = ("all", "none", "calibration", "conversion")
+
+
+def run(folder, parameters, inputs, uncalibrated=False, noise="all", name="model"):
+    """Convert `inputs` (differential volts) after a calibration; parameters is the file's text.
+
+    noise is "all", "none", or the one phase that has it: "calibration" or "conversion".
+    """
+    if noise not in NOISE_MODES:
+        raise measure.MeasureError(f"noise {noise!r} is not one of {', '.join(NOISE_MODES)}")
     if not BINARY.exists():
         raise measure.MeasureError(f"{BINARY.relative_to(ROOT)} is missing: run make model first")
     folder = Path(folder)
@@ -56,7 +64,7 @@ def run(folder, parameters, inputs, uncalibrated=False, noiseless=False, name="m
     (folder / f"{name}.parameters").write_text(parameters)
     (folder / f"{name}.inputs").write_text("".join(f"{volts:.9f}\n" for volts in inputs))
     command = [str(BINARY), f"+parameters={name}.parameters", f"+inputs={name}.inputs", f"+log={name}.log"]
-    command += ["+uncalibrated"] * uncalibrated + ["+noiseless"] * noiseless
+    command += ["+uncalibrated"] * uncalibrated + [f"+noise={noise}"]
     done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / f"{name}.out").write_text(done.stdout)
     log = folder / f"{name}.log"
@@ -67,8 +75,6 @@ def run(folder, parameters, inputs, uncalibrated=False, noiseless=False, name="m
 
 def plate_units(values, side):
     """A side's plate weights in units from the block simulations' capacitances."""
-    from slical import netlist
-
     return {plate: values[f"{side}.{plate}"] / values["unit"] for plate in netlist.PLATES}
 
 
@@ -77,15 +83,15 @@ def predicted_terms(values):
     return measure.predicted_terms(plate_units(values, "p"), plate_units(values, "n"))
 
 
-def with_extra_units(values, count=2):
-    """The values with `count` units more on bit 9's plate of each side, the known-answer case.
+def with_extra_units(values, count=2, plate="p9", sides="pn"):
+    """The values with `count` units more on one plate of each of sides, a known-answer case.
 
     Each extra unit carries the mean wiring of a sampled unit, as in the transistor bench.
     """
     extra = dict(values)
-    for side in "pn":
+    for side in sides:
         sampled = sum(values[f"{side}.p{bit}"] for bit in range(10)) + values[f"{side}.pt"]
-        extra[f"{side}.p9"] += count * sampled / 1024
+        extra[f"{side}.{plate}"] += count * sampled / 1024
     return extra
 
 
@@ -100,8 +106,6 @@ def run_seed(environment):
 
 def block_parameters(environment, folder):
     """Block simulations at the run's corner and seed, as the model's parameter text and values."""
-    from slical import blocks
-
     values = blocks.measure(environment, Path(folder) / "blocks")
     temperature = float(environment.get("SIGNOFF_TEMP") or 27)
     return parameter_text(values, temperature, run_seed(environment)), values

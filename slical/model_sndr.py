@@ -1,8 +1,13 @@
 """SNDR of the converter model for a coherent tone near 1.9 MHz at 4 MS/s, and its stored terms.
 
-The terms come from a calibration without noise and are compared with the terms that the block
-simulations' capacitances predict, as the converter bench does for the transistors. A second
-calibration with two extra units across bit 9 on each side gives the known answer at the corner.
+The tone is converted after a calibration, both with the comparator's noise and the reset's kT/C.
+The terms of a calibration without noise are compared with the terms that the block simulations'
+capacitances predict, as the converter bench does for the transistors. Three more calibrations
+without noise give the known answers at the corner: two extra units across bit 9 on each side
+move E_9 by 32, one extra unit across bit 5 on each side moves E_5 by 31 (the unit also lowers
+each of the four upper terms, by 16, 8, 4 and 2, and the recursion takes their sum back at half
+weight), and one extra unit across bit 9 on the P side only moves E_9 by 8. The first two are
+whole coarse steps of the search, so only the last needs the cal DAC's codes to come out right.
 
 Under signoff the run folder is $SIGNOFF_DIR; run by hand (python3 -m slical.model_sndr) it works
 at typical in build/model_sndr.
@@ -26,11 +31,16 @@ def main(argv=None):
 
     try:
         parameters, values = model.block_parameters(environment, folder)
-        calibration = model.run(folder, parameters, [], noiseless=True, name="calibration")
+        calibration = model.run(folder, parameters, [], noise="none", name="calibration")
         term_error = measure.term_error(calibration["terms"], model.predicted_terms(values))
         temperature = float(environment.get("SIGNOFF_TEMP") or 27)
-        extra = model.parameter_text(model.with_extra_units(values), temperature, model.run_seed(environment))
-        known = model.run(folder, extra, [], noiseless=True, name="known_answer")
+        seed = model.run_seed(environment)
+        extra = model.parameter_text(model.with_extra_units(values), temperature, seed)
+        known = model.run(folder, extra, [], noise="none", name="known_answer")
+        extra = model.parameter_text(model.with_extra_units(values, count=1, plate="p5"), temperature, seed)
+        known_bit5 = model.run(folder, extra, [], noise="none", name="known_answer_bit5")
+        extra = model.parameter_text(model.with_extra_units(values, count=1, sides="p"), temperature, seed)
+        known_fine = model.run(folder, extra, [], noise="none", name="known_answer_fine")
         tone = linearity.coherent_tone(SAMPLES, CYCLES, AMPLITUDE)
         result = model.run(folder, parameters, tone, name="tone")
         sndr = linearity.sndr_db(result["codes"], CYCLES)
@@ -43,6 +53,8 @@ def main(argv=None):
         print(f"term{bit} = {calibration['terms'][bit]}")
     print(f"term_error = {term_error:.4f}")
     print(f"known_answer_shift = {known['terms'][9] - calibration['terms'][9]}")
+    print(f"known_answer_bit5_shift = {known_bit5['terms'][5] - calibration['terms'][5]}")
+    print(f"known_answer_fine_shift = {known_fine['terms'][9] - calibration['terms'][9]}")
     print(f"tone_mhz = {CYCLES / SAMPLES * 4.0:.4f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"enob = {(sndr - 1.76) / 6.02:.2f}")

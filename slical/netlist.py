@@ -148,3 +148,47 @@ def plate_weights(text, unit_farads, cell="cdac"):
     units = mim_units(text, cell)
     strays = top_couplings(text, cell)
     return {net: count + strays.get(net, 0.0) / unit_farads for net, count in units.items()}
+
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def mos_devices(text, instances):
+    """(path, model, drain, gate, source, bulk) of every MOS under the given instances.
+
+    instances lists the deck's top-level (name, cell, [nets]) entries. Nets are named as ngspice
+    names them: a top-level net and ground as they are, an inner net by its instance path
+    (xadc.xdp.rg). The path is the device's instance path.
+    """
+    cells = subcircuits(text)
+    found = []
+
+    def walk(name, mapping, path, depth):
+        if depth > 20:
+            raise NetlistError(f"subcircuit {name} nests too deep")
+        for tokens in cells[name][1]:
+            if not tokens[0].lower().startswith("x"):
+                continue
+            nodes, model, _ = split_instance(tokens)
+            nodes = [node.lower() for node in nodes]
+            nodes = [node if node == "0" else mapping.get(node, f"{path}{node}") for node in nodes]
+            if model in MOS_MODELS:
+                if len(nodes) != 4:
+                    raise NetlistError(f"{path}{tokens[0]} has {len(nodes)} terminals, not 4")
+                found.append((f"{path}{tokens[0].lower()}", model, *nodes))
+            elif model in cells:
+                inner_ports = cells[model][0]
+                if len(inner_ports) != len(nodes):
+                    raise NetlistError(f"{path}{tokens[0]} gives {len(nodes)} nodes to {model}, which has {len(inner_ports)}")
+                walk(model, {port.lower(): node for port, node in zip(inner_ports, nodes)},
+                     f"{path}{tokens[0].lower()}.", depth + 1)
+
+    for name, cell, nets in instances:
+        cell = cell.lower()
+        if cell not in cells:
+            raise NetlistError(f"the netlist has no subcircuit {cell}")
+        ports = cells[cell][0]
+        if len(ports) != len(nets):
+            raise NetlistError(f"{name} gives {len(nets)} nodes to {cell}, which has {len(ports)}")
+        walk(cell, {port.lower(): net.lower() for port, net in zip(ports, nets)}, f"{name.lower()}.", 0)
+    return found

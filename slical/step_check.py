@@ -11,9 +11,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from slical import converter, measure, netlist
+from slical import converter, measure, netlist, spice
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = spice.ROOT
 FAST = (".param tstep=1n\n", ".options xtrtol=7\n")
 SLOW = (".param tstep=0.1n\n", "* trtol left at 1 as XSPICE sets it\n")
 
@@ -32,8 +32,8 @@ def main(argv=None):
     arguments.add_argument("--spice", default=ROOT / "spice", help="folder of the leaf cells")
     options = arguments.parse_args(argv)
     folder = Path(options.folder)
-    header = converter.typical_header()
-    cells = converter.schematic_cells(options.spice)
+    header = spice.typical_header()
+    cells = spice.schematic_cells(options.spice)
     deck = converter.DECK.read_text()
 
     def one(name, text):
@@ -44,7 +44,7 @@ def main(argv=None):
         with ThreadPoolExecutor(2) as pool:
             fast, slow = pool.map(lambda job: one(*job), [("fast", deck), ("slow", slow_deck(deck))])
         # The latch fires on every falling edge, also in reset and while rst holds the plates
-        period = converter.deck_parameters(deck)["tclk"] * 1e9
+        period = spice.deck_parameters(deck)["tclk"] * 1e9
         samples = measure.parse_sequencer_log((folder / "fast" / "sequencer.log").read_text())["samples"]
         unused = {edge for edge in fast[2]
                   if (edge - 0.5) * period <= samples[0] + 2

@@ -9,9 +9,9 @@ import os
 import sys
 from pathlib import Path
 
-from slical import converter, measure, netlist
+from slical import measure, netlist, spice
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = spice.ROOT
 
 
 def figures(text, unit_farads):
@@ -43,7 +43,7 @@ def main(argv=None):
     try:
         if options.netlist:
             text = Path(options.netlist).read_text()
-            header = converter.typical_header()
+            header = spice.typical_header()
             folder = Path(options.folder or ROOT / "build" / "strays")
         elif "SIGNOFF_NETLIST" in environment:
             text = Path(environment["SIGNOFF_NETLIST"]).read_text()
@@ -51,7 +51,7 @@ def main(argv=None):
             folder = Path(options.folder or environment["SIGNOFF_DIR"]) / "strays"
         else:
             raise measure.MeasureError("give a netlist, or run under signoff")
-        result = figures(text, converter.unit_capacitance(header, folder, environment))
+        result = figures(text, spice.unit_capacitance(header, folder, environment))
     except (measure.MeasureError, netlist.NetlistError, OSError) as error:
         print(f"strays: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 import pytest
 
-from slical import blocks, netlist
+from slical import blocks, netlist, spice
 from slical.measure import MeasureError
 
 OTHERS = ("p8", "p7", "p6", "p5", "p4", "p3", "p2", "p1", "p0", "pt", "ps", "pqa", "pqb", "cal")
@@ -77,7 +77,7 @@ def test_plate_without_units_is_refused():
 
 def test_printed_values():
     log = "Doing analysis at TEMP = 27.000000\noffset_mv = 0.622559\nv(xcd.t1) = 3.153080e-02\n"
-    assert blocks.printed(log, ["offset_mv", "v(xcd.t1)"]) == {"offset_mv": 0.622559, "v(xcd.t1)": 0.0315308}
+    assert spice.printed(log, ["offset_mv", "v(xcd.t1)"]) == {"offset_mv": 0.622559, "v(xcd.t1)": 0.0315308}
 
 
 @pytest.mark.parametrize("log, message", [
@@ -88,7 +88,7 @@ def test_printed_values():
 ])
 def test_printed_garbled(log, message):
     with pytest.raises(MeasureError, match=message):
-        blocks.printed(log, ["noise_mv"])
+        spice.printed(log, ["noise_mv"])
 
 
 def cal_log(levels_p, levels_n):
@@ -132,7 +132,7 @@ def test_caldac_control_steps_every_code():
 def test_array_deck_keeps_the_netlist():
     deck = blocks.array_deck([("x0", "p9"), ("x1", "cal")])
     netlist_part, control = deck.split(".control\n")
-    assert netlist_part == blocks.converter.DECK.read_text().split(".control\n")[0]
+    assert netlist_part == spice.CONVERTER_DECK.read_text().split(".control\n")[0]
     assert control.splitlines() == [
         "tran 1p 2p uic",
         "print @c.xadc.xdp.x0.c1[capacitance]", "print @c.xadc.xdp.x1.c1[capacitance]",

@@ -51,7 +51,7 @@ def fake_runs(monkeypatch, output, returncode=0):
     monkeypatch.setattr(logic_bench, "compile_bench", lambda folder: None)
 
     def run(command, cwd, **_):
-        name = command[-2].removeprefix("+case=")
+        name = command[-1].removeprefix("+case=")
         listed = len((cwd / f"{name}.checks").read_text().splitlines())
         return subprocess.CompletedProcess(command, returncode, output(name, listed), None)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from slical import measure
+from slical import converter, measure, spice
 
 CASES = Path(__file__).parent / "cases"
 VOLTS = [-0.6, -0.2, 0.2, 0.6]
@@ -111,8 +111,7 @@ def test_supply_current_sign_and_scale():
 
 
 def test_deck_parameters_read_spice_suffixes():
-    from slical import converter
-    found = converter.deck_parameters(".param tconv=250n\n.param tin0=1.5e-06\n.param vd1=-0.83\n.param vd2=0.5\n.param inputs=2\n")
+    found = spice.deck_parameters(".param tconv=250n\n.param tin0=1.5e-06\n.param vd1=-0.83\n.param vd2=0.5\n.param inputs=2\n")
     assert found["tconv"] == pytest.approx(250e-9)
     assert found["tin0"] == pytest.approx(1.5e-6)
     assert found["vd1"] == pytest.approx(-0.83)
@@ -184,6 +183,5 @@ def test_decision_change_refuses_unequal_runs():
 
 
 def test_mismatch_header_is_recognised():
-    from slical import converter
-    assert not converter.has_mismatch(converter.typical_header())
+    assert not converter.has_mismatch(spice.typical_header())
     assert converter.has_mismatch(".lib models/cornerMOSlv.lib mos_tt_mismatch\n")
