@@ -329,3 +329,55 @@ again at every corner. A 100 ps step limit gave the same figures within 0.0003 L
 1.5 minutes. The same limit moved cdac_settle's figure by up to 0.007 LSB, because it follows the
 reference's ringing through 1 nH, so that bench keeps its 20 ps. With these changes CI took 157 CPU
 minutes (1671 s on 8 cores) with the same verdicts.
+
+Model noise that reached no decision
+------------------------------------
+The model drew its comparator noise and its kT/C with ``$dist_normal``. Under Verilator the seed
+of that call is not written back when nothing else reads it, so every decision got the same draw,
+the offset slot cancelled it, and the calibrated DNL and SNDR of the datasheet came out noiseless
+(0.094 LSB worst over the 40 seeds, 61.45 dB). The noise now comes from an xorshift64* generator
+with Box-Muller (model/gaussian_source.sv) whose state the model keeps in a plain variable. Icarus
+and Verilator give the same draws from the same seed (tests/test_noise.py), and model_noise shows
+at every corner that the draws reach the codes with the predicted spread.
+
+Terms read before they were written
+-----------------------------------
+The model bench printed the stored terms as soon as cal_done rose. Verilator may run that line
+before the registers of the same edge are written, and printed E_5 as 0 at every seed. The bench
+now reads the terms on the next falling edge, as the cosim wrapper does, and a known answer on
+bit 5 guards it at every corner.
+
+Known answers that need the cal DAC
+-----------------------------------
+A unit more across bit 5 on each side moves E_5 by 31, not 32: the unit also lowers bits 9 to 6's
+terms by 16, 8, 4 and 2, and the recursion gives half their sum back. Two units on each side would
+move it by 62. Both this and the two-unit answer on bit 9 are whole steps of the search's coarse
+bits, so with the cal DAC string's ends swapped they still read 31 and 32, and the planted cal DAC
+fault got through every short model row. It was caught only by dnl_yield, which reruns 40 seeds
+of block simulations. A third answer, one unit across bit 9 on the P side only (E_9 moves by 8, a
+quarter of a coarse step), needs the cal DAC's codes and reads 1 with the fault (model_sndr at
+tt), so the fault now aims at that row.
+
+Device stress bench
+-------------------
+The first device_stress runs (extracted cdac, schematic bootstrap, cal DAC and comparator) met the
+1.65 V row at every corner, with little room at the top of the supply. At ff_hot the closest pair
+is bs's driver NMOS, 1.643 V from gate to drain while the first decision after a full-scale
+sample kicks ps to -0.32 V through its 16 units, and at ff, -40 C, 1.32 V the P tree's last PMOS
+switch of the cal DAC, 1.632 V from gate to source while calp is kicked below ground through the
+cal unit. At tt the largest is 1.493 V. Nothing was changed; the margins are recorded.
+
+Icarus and constant selects
+---------------------------
+Every Icarus build of the sequencer printed five "sorry: constant selects in always_* processes"
+lines, for part selects of trial, dp and trial_next inside the next-state block and a part select
+of a local inside the correction function. The fields are now continuous assignments of their own
+and the function returns a five-bit local, so Icarus builds it without a message.
+
+Converter by hand
+-----------------
+On a fresh clone ``make converter`` ran for 8 minutes without a word and then stopped, because the
+model that the run compares at its end was not among its prerequisites. The target now builds the
+model too, the run checks for ngspice, vvp, the sequencer image, the model and the kit before it
+starts, and it reports each calibration slot, the terms, each code and each background result as
+the sequencer's log records them.

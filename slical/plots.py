@@ -43,6 +43,41 @@ def linearity_plot(folders, path):
     figure.savefig(path, dpi=90)
 
 
+SEED_SERIES = (("dnl_uncal_lsb", "uncalibrated", "o"), ("dnl_cal_lsb", "power-up calibration", "s"),
+               ("dnl_background_lsb", "after 32 background rounds", "^"),
+               ("dnl_quiet_lsb", "power-up calibration without noise", "x"))
+
+
+def seed_figures(folder):
+    """name -> value of the figures that a run's command printed."""
+    text = (folder / "command.log").read_text()
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def seeds_plot(folders, path):
+    """Worst DNL of each seed, uncalibrated, after power-up alone, after the background rounds and
+    after a noiseless power-up, each where the run printed it."""
+    figures = [seed_figures(folder) for folder in folders]
+    seeds = np.arange(1, len(folders) + 1)
+    figure, axis = plt.subplots(figsize=(7, 3.4))
+    for name, label, marker in SEED_SERIES:
+        values = [found.get(name) for found in figures]
+        if all(value is None for value in values):
+            continue
+        if any(value is None for value in values):
+            raise measure.MeasureError(f"only some seeds printed {name}")
+        mean = np.mean(values)
+        axis.plot(seeds, values, marker, markersize=4, label=f"{label} (mean {mean:.3f})")
+    axis.set_xlabel("mismatch seed")
+    axis.set_ylabel("worst |DNL| (LSB)")
+    axis.set_title(f"DNL of each seed, 1.08 V, {len(folders)} seeds", fontsize=9)
+    axis.set_ylim(bottom=0)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def terms_plot(folders, path):
     terms = []
     for folder in folders:
@@ -86,6 +121,7 @@ def main(argv=None):
     try:
         folders = seed_folders("model_yield")
         linearity_plot(folders, options.out / "dnl_inl.png")
+        seeds_plot(folders, options.out / "dnl_seeds.png")
         terms_plot(folders, options.out / "terms.png")
         spectrum_plot(SPEC / "model_sndr" / "tt", options.out / "spectrum.png")
     except (measure.MeasureError, OSError, KeyError, ValueError) as error:

@@ -7,9 +7,11 @@ errors as signed words, and subtracts them during every conversion through a res
 calibration DAC coupled onto each top plate by one unit capacitor. This is the classic self-calibration
 of a capacitor-array SAR (Lee, *Self-Calibration Techniques for Successive Approximation
 Analog-to-Digital Converters*, sections 3.6 and 6.1). The unit capacitor is 1.2 µm (about 2.35 fF).
-At the kit's matching this array already meets the DNL limit uncalibrated, and the calibration
-takes its DNL from at most 0.56 LSB to at most 0.094 LSB over 40 seeds at 1.08 V (model) and removes
-the strays of the drawn array (see doc/datasheet.rst).
+At the kit's matching this array already meets the DNL limit uncalibrated. The calibration takes
+out the strays of the drawn array, but a single measurement at power-up also stores about 2/32 LSB
+of comparator noise in each term: over 40 seeds at 1.08 V the model, with its noise working, gives a
+DNL of 0.17 LSB mean and 0.38 LSB worst after calibration, against 0.26 and 0.55 LSB uncalibrated
+(see doc/datasheet.rst).
 
 ```
  INP ─┬─[bootstrap P]─ vgp ─┐                      ┌──────────────┐
@@ -86,8 +88,9 @@ drivers (see the design notes).
 
 ## Results
 
-The figures below come from the `signoff run signoff/slical.toml` of the last CI run (`bash .ci/run`
-on a clean clone), which runs each bench at the four locked corners and the mismatch rows at tt.
+The figures below come from `signoff run signoff/slical.toml` in the working copy at the commit of
+the model-noise repair (SIGNOFF PASS, spec 1558 s and faults 316 s on a shared 8-core machine),
+which runs each bench at the four locked corners and the mismatch rows at tt.
 The cdac is simulated from its extracted layout (capacitance only), the other blocks from their
 schematics (transistors with junction areas and estimated wire loads). The converter runs from
 power-up with the sequencer's RTL in d_cosim. The model takes the same extracted cdac and block
@@ -115,21 +118,33 @@ schematics through its block simulations. doc/datasheet.rst gives every figure w
 | reset leakage, first bit cycle at full scale (sampling_track) | ≤ 0.1 LSB | 0.003 | 0.00002 | 0.001 | 0.031 |
 | top-plate residue at the sampling instant (reset_residue) | ≤ 0.05 LSB | 0.0006 | 0.004 | 0.002 | 0.0016 |
 | MSB step settling, 8 ns (cdac_settle) | ≤ 0.25 LSB | 0.037 | 0.081 | 0.012 | 0.142 |
-| model SNDR, 1.8994 MHz at -0.5 dBFS (model_sndr) | ≥ 57 dB (stretch) | 61.45 dB | 61.45 dB | 61.46 dB | 61.45 dB |
+| largest voltage across any MOS (device_stress) | ≤ 1.65 V | 1.493 V | 1.491 V | 1.484 V | 1.643 V |
+| model SNDR, 1.8994 MHz at -0.5 dBFS, with noise (model_sndr) | ≥ 57 dB (stretch) | 60.27 dB | 60.43 dB | 60.10 dB | 59.97 dB |
 | model terms from the prediction, no noise (model_sndr) | ≤ 3/32 LSB | 0.46 | 0.42 | 1.0 | 0.64 |
-| model known answer, E_9 shift (model_sndr) | 32 ± 2 | 32 | 32 | 32 | 32 |
+| model known answer, E_9 shift, two units a side (model_sndr) | 32 ± 2 | 32 | 32 | 32 | 32 |
+| model known answer, E_5 shift, one unit a side (model_sndr) | 32 ± 2 | 31 | 31 | 31 | 31 |
+| model known answer, E_9 shift, one unit on P (model_sndr) | 8 ± 2 | 8 | 8 | 8 | 8 |
+| model noise, share of the upper code at a transition (model_noise) | 0.5 ± 0.1 | 0.503 | 0.497 | 0.493 | 0.503 |
+| same, one noise sigma above it (model_noise) | 0.84 ± 0.1 | 0.827 | 0.830 | 0.833 | 0.830 |
 
-The model's records at 40 seeds, tt at 1.08 V (model_yield):
+The model's records at 40 seeds, tt at 1.08 V (model_yield). The calibration runs with the
+comparator's noise and the reset's kT/C, and each DNL is read on a ramp of 64 points a code
+converted without noise afterwards, so the ramp itself adds at most 1/64 LSB:
 
-| figure | limit | worst | range |
-|---|---|---|---|
-| seeds with calibrated DNL ≤ 0.8 LSB | ≥ 95 % | 100 % (40 of 40) | |
-| calibrated DNL | ≤ 0.8 LSB (stretch) | 0.094 LSB | 0.031 to 0.094 |
-| uncalibrated DNL | ≤ 0.8 LSB (stretch) | 0.56 LSB | 0.031 to 0.56 |
-| calibrated INL | reported | 0.067 LSB | 0.025 to 0.067 |
-| uncalibrated INL | reported | 0.30 LSB | 0.033 to 0.30 |
-| known answer, E_9 shift | 32 ± 2 | | 31 to 33 |
-| known answer, codes of 510 and 513 | exactly 3 apart | | 3 at every seed |
+| figure | limit | worst | mean | range |
+|---|---|---|---|---|
+| seeds with calibrated DNL ≤ 0.8 LSB | ≥ 95 % | 100 % (40 of 40) | | |
+| calibrated DNL | ≤ 0.8 LSB (stretch) | 0.375 LSB | 0.173 LSB | 0.078 to 0.375 |
+| uncalibrated DNL | ≤ 0.8 LSB (stretch) | 0.547 LSB | 0.258 LSB | 0.031 to 0.547 |
+| DNL after a calibration without noise | reported | 0.094 LSB | 0.050 LSB | 0.031 to 0.094 |
+| calibrated INL | reported | 0.250 LSB | 0.138 LSB | 0.069 to 0.250 |
+| uncalibrated INL | reported | 0.297 LSB | 0.164 LSB | 0.031 to 0.297 |
+| known answer, E_9 shift (without noise) | 32 ± 2 | | | 31 to 33 |
+| known answer, codes of 510 and 513 | exactly 3 apart | | | 3 at every seed |
+
+At 9 of the 40 seeds the calibrated DNL is worse than the uncalibrated one. Until the CI run of the
+model-noise repair, the model's noise never reached a decision (a Verilator trap, see the design
+notes), so the figures published before it (0.094 LSB worst calibrated, 61.45 dB) were noiseless.
 
 The logic (logic_bench in Icarus, logic_flow through OpenROAD):
 
@@ -168,7 +183,10 @@ The real-number model (model/) holds each array side as its charge equation: the
 charge it had when rst fell and moves by the sum of each plate's capacitance times its step since
 then, over the total capacitance on the top plate. The cal DAC is its measured output at each code
 on each side, and the comparator decides on the falling edge with its offset and a fresh Gaussian
-noise draw. The model runs the same rtl/sequencer.sv. Its parameters come from block simulations at
+noise draw. The reset adds a fresh kT/C draw to each top plate at every sampling instant. Both draws
+come from a seeded xorshift64* generator with Box-Muller (model/gaussian_source.sv) whose state the
+model keeps and reads, so Verilator and Icarus draw the same numbers (tests/test_noise.py checks
+the mean, sigma, tail share and repeats in both). The model runs the same rtl/sequencer.sv. Its parameters come from block simulations at
 the run's corner and seed (slical/blocks.py): every unit capacitor of the converter deck's own
 netlist printed after parsing (the kit draws mismatch in netlist order, so these are the converter's
 own draws), the extracted wiring from each plate to the top plate, the top plate's parasitic from an
@@ -181,10 +199,36 @@ records run in Verilator (`make model`), the logic bench in Icarus.
 
 The converter bench runs the model on its own six inputs at the same corner and seed, without noise
 because the transistors are noiseless in transient, and prints code_diff_lsb and the model's terms
-beside its own. model_yield runs a code-density ramp of 64 points a code through the model at each
-of 40 seeds at 1.08 V, once calibrated and once with the stored terms forced to zero, and the
-known-answer case (two units across bit 9, with the wiring of a drawn unit). model_sndr converts 4096
-samples of a coherent 1.8994 MHz tone.
+beside its own. model_yield calibrates the model with its noise at each of 40 seeds at 1.08 V and
+reads the DNL on a code-density ramp of 64 points a code converted without noise, and again after a
+calibration without noise and with the stored terms forced to zero. Its known-answer case (two units
+across bit 9, with the wiring of a drawn unit) calibrates without noise. model_sndr converts 4096
+samples of a coherent 1.8994 MHz tone with the noise on, and checks three known answers without
+noise at every corner: two units across bit 9 on each side (E_9 moves by 32), one unit across bit 5
+on each side (E_5 moves by 31, since the unit also lowers the four upper terms) and one unit across
+bit 9 on the P side only (E_9 moves by 8). The first two are whole coarse steps of the calibration
+search, the last needs the cal DAC's codes.
+
+model_noise shows at every corner that the noise reaches the codes with its predicted size. A
+calibration without noise finds the input where code 600 turns to 601 to 1e-4 LSB. With the noise
+off until the calibration ends, so that the terms are the same, the model converts that input and
+one sigma above it 300 times each, the sigma being the comparator's noise and both top plates'
+kT/C referred to the input (0.13 to 0.17 LSB over the corners). The shares of code 601 must be
+0.5 and 0.84 within 0.1.
+
+### Device stress
+
+device_stress drives the top level slical with the sequencer's words through the offset slot, bit
+9's precharge and search, and three conversions of full-scale inputs of alternating sign, each with
+its first decision and its final code. For each of the 697 MOS devices (the cdac extracted) it
+prints the largest gate to source, gate to drain and drain to source voltage, and the gate to bulk
+voltage while no channel forms (the gate less than 0.5 V beyond both source and drain), and holds the
+largest at every corner to 1.65 V, the kit's rating of thin-oxide gates at 125 C (*SG13G2 Process
+Specification*, sections 2.1 to 2.3). The closest are bs's driver NMOS at ff_hot (1.643 V, gate to
+drain, when the first decision after a full-scale sample kicks ps to -0.32 V) and, at ff, -40 C,
+1.32 V, the last PMOS switch of the cal DAC's P tree (1.632 V, gate to source, with calp kicked below
+ground through the cal unit). Extracted devices are named by number, so the bench prints each one's
+model and nets too.
 
 ### Logic
 
@@ -240,40 +284,31 @@ under `$FLOW_HOME`, Magic, KLayout with the kit's decks, the IHP SG13G2 kit unde
 Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that all that failed is
 listed in signoff/pending. That file also lists the project's own open items, which signoff does
-not judge: today only the device-stress check, which has no bench yet.
+not judge: today the background recalibration, which is not built yet, and the three blocks that
+are not drawn yet.
 
 | command | what it does |
 |---|---|
 | `bash .ci/run` | what CI runs: installs, builds, prints signoff/pending, then `make test` |
 | `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/ (slical.toml and cdac.toml) |
 | `make build` | the sequencer for d_cosim, the converter model and the drawn cdac (build/rtl, build/model, build/layout) |
-| `make converter` | installs the Python packages, builds the sequencer and runs the converter deck at typical on the schematics, printing the six codes and the calibration terms (build/converter) |
+| `make converter` | installs the Python packages, builds the sequencer and the model, checks the tools and the kit, and runs the converter deck at typical on the schematics, reporting each calibration slot and code as it goes and printing the six codes and the calibration terms beside the model's (build/converter) |
 | `make known-answer` | the known-answer bench at typical on the schematics, by hand |
 | `make crossings` | each block's shortest bench and the converter at the crossings (build/crossings/table.md) |
 | `make step-check` | the converter deck with its fast settings against the slow ones (tt) |
 | `make model` | the converter model in Verilator (build/model/model_bench) |
 | `make logic-bench` | the sequencer's self-checking Icarus bench around the model, at typical on the schematics |
 | `make logic-flow` | the sequencer through the kit's stock OpenROAD flow, slow and fast corners (build/logic_flow) |
-| `make plots` | the datasheet's DNL, INL, stored-terms and spectrum plots from the model runs of the last `signoff run` |
+| `make plots` | the datasheet's DNL, INL, per-seed DNL, stored-terms and spectrum plots from the model runs of the last `signoff run` |
 | `make layout` | draws one cdac side, the capacitor array over its switch row, into build/layout/cdac.gds |
 | `make layout-plot` | the picture of the drawn cdac in doc/figures |
 | `make unit-check` | the unit capacitor and tile through the kit's DRC and LVS |
 | `make array-check` | the capacitor array alone through the kit's DRC and LVS |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) ended SIGNOFF PASS for cdac and
-for slical, with the figures above, in 1671 s of wall time and 157 CPU minutes, so about 80 minutes
-is expected on a 2-core machine (not measured). The run before the last speed-ups (the cal DAC deck,
-the offset bisection and the step limits, see the design notes) took 2054 s and 205 CPU minutes with
-the same verdicts.
-
-`signoff run signoff/cdac.toml --release` and `signoff run signoff/slical.toml --release`, run at the
-same commit from the working copy, where the locked limits are compared (a clean clone has no copy
-of them, so its lock check is not applicable), both ended SIGNOFF PASS. For cdac: lock, lvs, pex,
-spec (2 items), drc and faults passed, with lef, rebuilt and goals not applicable. For slical: lock
-(2 items), spec (27 items, 1179 s) and faults (3 items, 663 s) passed, with logic, liberty, arcs,
-reference, rebuilt and goals not applicable, because the converter is judged by its own benches and
-its model rather than by a Liberty view. The figures were those of the CI run above, and the plots in
-doc/figures come from this release run's model runs (`make plots`).
+CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) has not yet been timed with the
+model-noise repair. Before it, CI ended SIGNOFF PASS for cdac and for slical in 1671 s of wall time
+and 157 CPU minutes, 618 s of it in the three planted faults; the planted cal DAC fault then reran
+the 40-seed dnl_yield row and now aims at a model row at the four corners.
 
 ## Documents
 
