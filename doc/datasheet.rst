@@ -199,9 +199,9 @@ Performance
      - model_noise, every corner
    * - largest voltage across any MOS under full-scale inputs and steps
      - ≤ 1.65 V
-     - 1.484 to 1.643 V (ff_hot)
+     - 1.485 to 1.606 V (ff_hot)
      - extracted cdac, other blocks schematic
-     - device_stress, every corner
+     - device_stress, every corner (``signoff sim`` after bs's driver was widened)
    * - analog supply current converting at 4 MS/s
      - ≤ 500 µA (tt)
      - 181 µA (tt), 132 to 234 µA over the corners

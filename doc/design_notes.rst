@@ -362,10 +362,13 @@ Device stress bench
 -------------------
 The first device_stress runs (extracted cdac, schematic bootstrap, cal DAC and comparator) met the
 1.65 V row at every corner, with little room at the top of the supply. At ff_hot the closest pair
-is bs's driver NMOS, 1.643 V from gate to drain while the first decision after a full-scale
-sample kicks ps to -0.32 V through its 16 units, and at ff, -40 C, 1.32 V the P tree's last PMOS
-switch of the cal DAC, 1.632 V from gate to source while calp is kicked below ground through the
-cal unit. At tt the largest is 1.493 V. Nothing was changed; the margins are recorded.
+was bs's driver NMOS, 1.643 V from gate to drain while the first decision after a full-scale
+sample kicks ps to -0.32 V through its 16 units, and at ff, 85 C, 1.32 V with the passives at wcs
+it reached 1.648 V. The NMOS pair of bs's driver is now 0.6 µm instead of 0.3 µm in the schematic
+and the drawing (cdac still DRC clean and LVS matched), which holds ps closer to ground: the same
+corners now give 1.606 V and 1.602 V, and the closest device is the cal DAC P tree's last PMOS
+switch (1.632 V at ff, -40 C, 1.32 V, gate to source, with calp kicked below ground through the cal
+unit). At tt the largest is 1.493 V.
 
 Icarus and constant selects
 ---------------------------

@@ -148,8 +148,10 @@ xb0 vdda vssa vrefp vrefn vin vg en enb b0 p0 cdac_bit wp=0.6u wn=0.3u ws=0.3u
 xbt vdda vssa vrefp vrefn vin vg en enb bt pt cdac_bit wp=0.6u wn=0.3u ws=0.3u
 
 * shift capacitor and the two coarse correction units: never sampled, always driven
-* bs moves 16 units once a slot, so it gets a little more drive than the single units
-xbs vdda vssa vrefp vrefn bs ps cdac_held wp=0.8u wn=0.3u
+* bs moves 16 units once a slot, so it gets a little more drive than the single units. Its NMOS
+* pair is 0.6 um so that ps, kicked below ground through its 16 units when the first decision
+* after a full-scale sample drops the top plate, keeps its driver's gate to drain under 1.65 V.
+xbs vdda vssa vrefp vrefn bs ps cdac_held wp=0.8u wn=0.6u
 xqa vdda vssa vrefp vrefn qa pqa cdac_held
 xqb vdda vssa vrefp vrefn qb pqb cdac_held
 

@@ -118,7 +118,7 @@ schematics through its block simulations. doc/datasheet.rst gives every figure w
 | reset leakage, first bit cycle at full scale (sampling_track) | ≤ 0.1 LSB | 0.003 | 0.00002 | 0.001 | 0.031 |
 | top-plate residue at the sampling instant (reset_residue) | ≤ 0.05 LSB | 0.0006 | 0.004 | 0.002 | 0.0016 |
 | MSB step settling, 8 ns (cdac_settle) | ≤ 0.25 LSB | 0.037 | 0.081 | 0.012 | 0.142 |
-| largest voltage across any MOS (device_stress) | ≤ 1.65 V | 1.493 V | 1.491 V | 1.484 V | 1.643 V |
+| largest voltage across any MOS (device_stress) | ≤ 1.65 V | 1.493 V | 1.489 V | 1.485 V | 1.606 V |
 | model SNDR, 1.8994 MHz at -0.5 dBFS, with noise (model_sndr) | ≥ 57 dB (stretch) | 60.27 dB | 60.43 dB | 60.10 dB | 59.97 dB |
 | model terms from the prediction, no noise (model_sndr) | ≤ 3/32 LSB | 0.46 | 0.42 | 1.0 | 0.64 |
 | model known answer, E_9 shift, two units a side (model_sndr) | 32 ± 2 | 32 | 32 | 32 | 32 |
@@ -224,11 +224,15 @@ its first decision and its final code. For each of the 697 MOS devices (the cdac
 prints the largest gate to source, gate to drain and drain to source voltage, and the gate to bulk
 voltage while no channel forms (the gate less than 0.5 V beyond both source and drain), and holds the
 largest at every corner to 1.65 V, the kit's rating of thin-oxide gates at 125 C (*SG13G2 Process
-Specification*, sections 2.1 to 2.3). The closest are bs's driver NMOS at ff_hot (1.643 V, gate to
-drain, when the first decision after a full-scale sample kicks ps to -0.32 V) and, at ff, -40 C,
-1.32 V, the last PMOS switch of the cal DAC's P tree (1.632 V, gate to source, with calp kicked below
-ground through the cal unit). Extracted devices are named by number, so the bench prints each one's
-model and nets too.
+Specification*, sections 2.1 to 2.3). The closest is the last PMOS switch of the cal DAC's P tree,
+1.606 V at ff_hot and 1.632 V at ff, -40 C, 1.32 V from gate to source, while calp is kicked below
+ground through the cal unit. bs's driver NMOS reached 1.643 V at ff_hot and 1.648 V at ff, 85 C,
+1.32 V with the passives at wcs before its width went from 0.3 to 0.6 µm (see the design notes).
+Extracted devices are named by number, so the bench prints each one's model and nets too.
+
+The device_stress figures here come from `signoff sim signoff/slical.toml device_stress` at the
+four corners and from the crossings runs after that change; the other figures of the table come
+from the full run named above, before it.
 
 ### Logic
 
