@@ -54,8 +54,9 @@ build: rtl model layout
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# Converter at typical, run by hand: prints the calibration terms and six codes
-converter: deps rtl
+# Converter at typical, run by hand: reports its progress, then prints the calibration terms,
+# the six codes and the background results beside the model's
+converter: deps rtl model
 	python3 -m slical.converter
 
 # Known-answer run at typical, by hand: the bench of the known_answer rows

@@ -15,12 +15,14 @@ module logic_bench;
     logic        clk = 1'b0;
     logic        rst_n;
     logic        noisy = 1'b0;
+    logic        bg_req = 1'b0;
     real         vinp = COMMON_MODE;
     real         vinn = COMMON_MODE;
     logic [9:0]  code;
     logic        valid;
     logic        cal_done;
     logic [49:0] terms;
+    logic [9:0]  result;
 
     slical_model converter (.*);
 
@@ -36,14 +38,14 @@ module logic_bench;
     endtask
 
     // Sequencer outputs
-    function automatic logic [96:0] outputs();
-        return {converter.rst, converter.smp, converter.dp, converter.dn, converter.cal, code, valid, cal_done, terms};
+    function automatic logic [106:0] outputs();
+        return {converter.rst, converter.smp, converter.dp, converter.dn, converter.cal, code, valid, cal_done, terms, result};
     endfunction
 
     logic checking = 1'b0;
 
     always @(posedge clk or negedge clk) if (checking) begin
-        logic [96:0] snapshot;
+        logic [106:0] snapshot;
         #1 snapshot = outputs();
         if ($isunknown(snapshot)) begin
             unknown_outputs++;
@@ -70,10 +72,61 @@ module logic_bench;
             fail($sformatf("rst was high for %0.2f ns", $realtime - rst_rise_time));
     end
 
+    // Slot monitor
+    // Every slot starts where rst rises, a conversion with smp high and a calibration slot with smp
+    // low. Once cal_done is high a calibration slot is a background slot: it must follow a
+    // conversion that ended with bg_req high, never another background slot, and measure the
+    // offset and bits 9 to 5 in turn from the offset after every reset. A conversion that ended
+    // with bg_req high must be followed by one, and the end of a background slot loads its result
+    // and gives no valid pulse.
+    localparam int NO_SLOT = -1;
+    localparam int CONVERSION = 6;
+
+    int   background_order = 0;
+    int   previous_slot = NO_SLOT;
+    int   expected_results [6];
+    bit   results_known = 1'b0;
+    logic request_sampled = 1'b0;
+
+    function automatic logic [13:0] precharge(input int measurement);
+        if (measurement == 0) return 14'b01_10_0000010000;
+        return {2'b01, 2'b11, 10'((1 << (10 - measurement)) - 1)};
+    endfunction
+
+    always @(posedge clk) request_sampled = bg_req;
+
+    always @(negedge rst_n) begin
+        background_order = 0;
+        previous_slot = NO_SLOT;
+    end
+
+    always @(posedge converter.rst) if (checking && rst_n) begin
+        #0.5;
+        if (previous_slot != NO_SLOT && previous_slot != CONVERSION) begin
+            if (valid !== 1'b0) fail("valid pulsed at the end of a background slot");
+            if (results_known && result !== 10'(expected_results[previous_slot]))
+                fail($sformatf("background slot %0d gave result %0d, not %0d", previous_slot, result,
+                               expected_results[previous_slot]));
+        end
+        if (converter.smp === 1'b1) begin
+            if (previous_slot == CONVERSION && request_sampled) fail("a request after a conversion was ignored");
+            previous_slot = CONVERSION;
+        end else if (cal_done === 1'b1) begin
+            if (previous_slot != CONVERSION) fail("a background slot does not follow a conversion");
+            if (!request_sampled) fail("a background slot without a request");
+            if (converter.dp !== precharge(background_order))
+                fail($sformatf("background slot precharges %b, not measurement %0d", converter.dp, background_order));
+            previous_slot = background_order;
+            background_order = (background_order + 1) % 6;
+        end else begin
+            previous_slot = NO_SLOT;
+        end
+    end
+
     task automatic check_reset_values();
         if (converter.rst !== 1'b0 || converter.smp !== 1'b1 || converter.dp !== AT_REST ||
             converter.dn !== ~AT_REST || converter.cal !== 5'd16 || code !== 10'd0 || valid !== 1'b0 ||
-            cal_done !== 1'b0 || terms !== 50'd0)
+            cal_done !== 1'b0 || terms !== 50'd0 || result !== 10'd0)
             fail($sformatf("outputs in reset are %b", outputs()));
     endtask
 
@@ -122,9 +175,9 @@ module logic_bench;
     // Conversions
     // Each one starts at the edge that begins a sampling phase and ends at the next one, where the
     // next input is applied before rst falls.
-    task automatic convert(input real differential, output int result);
+    task automatic convert(input real differential, output int converted, input bit request = 1'b0);
         int cycles;
-        result = -1;
+        converted = -1;
         cycles = 0;
         while (!aligned) begin
             @(posedge clk);
@@ -136,6 +189,7 @@ module logic_bench;
         end
         vinp = COMMON_MODE + differential / 2.0;
         vinn = COMMON_MODE - differential / 2.0;
+        bg_req = request;
         aligned = 1'b0;
         cycles = 0;
         do begin
@@ -143,17 +197,47 @@ module logic_bench;
             #1;
             if (++cycles > CONVERSION_LIMIT) begin
                 fail($sformatf("no code for %+0.6f V", differential));
+                bg_req = 1'b0;
                 return;
             end
         end while (valid !== 1'b1);
-        result = code;
-        aligned = 1'b1;
+        converted = code;
+        bg_req = 1'b0;
+
+        // The code loads on the first edge of the next slot, which is a conversion unless one was requested
+        aligned = (converter.smp === 1'b1 && converter.rst === 1'b1);
+        if (aligned == request) fail($sformatf("the slot after a conversion %s", request ? "converts" : "does not convert"));
     endtask
 
-    task automatic check_code(input real differential, input int expected);
-        int result;
-        convert(differential, result);
-        if (result != expected) fail($sformatf("%+0.9f V gives code %0d, not %0d", differential, result, expected));
+    task automatic check_code(input real differential, input int expected, input bit request = 1'b0);
+        int converted;
+        convert(differential, converted, request);
+        if (converted != expected) fail($sformatf("%+0.9f V gives code %0d, not %0d", differential, converted, expected));
+    endtask
+
+    // Background rounds: conversions of one input with bg_req high, six background slots a round,
+    // then two plain conversions so that the terms recomputed from the last update are in place
+    task automatic background_rounds(input int rounds, input real differential, input int expected);
+        for (int slot = 0; slot < 6 * rounds; slot++) check_code(differential, expected, 1'b1);
+        repeat (2) check_code(differential, expected);
+    endtask
+
+    // The parameters of another array, loaded by every model block
+    task automatic replace_array(input string name);
+        if (!model_parameters::replace(name)) $fatal(1, "logic_bench: cannot open %s", name);
+        converter.array_p.load();
+        converter.array_n.load();
+        converter.caldac.load();
+        converter.comparator.load();
+    endtask
+
+    // Icarus takes no unpacked array as a task port, so the wanted terms are the bench's own
+    int wanted_terms [5];
+
+    task automatic check_terms(input int tolerance);
+        for (int k = 9; k >= 5; k--)
+            if (term(k) > wanted_terms[9 - k] + tolerance || term(k) < wanted_terms[9 - k] - tolerance)
+                fail($sformatf("E%0d = %0d, not %0d within %0d", k, term(k), wanted_terms[9 - k], tolerance));
     endtask
 
     // Correction split
@@ -234,6 +318,14 @@ module logic_bench;
         aligned = 1'b0;
     endtask
 
+    task automatic reset_in_background(input real differential, input int expected);
+        check_code(differential, expected, 1'b1);
+        repeat (4) @(posedge clk);
+        #4 rst_n = 1'b0;
+        #1 check_reset_values();
+        aligned = 1'b0;
+    endtask
+
     task automatic reset_in_conversion(input real differential, input int expected);
         check_code(differential, expected);
         repeat (6) @(posedge clk);
@@ -247,7 +339,8 @@ module logic_bench;
     integer check_file;
     string  command;
     real    volts, delta, limit;
-    int     expected, below, above, read;
+    int     expected, below, above, read, rounds, tolerance;
+    string  replacement;
     int     checks_run = 0;
 
     initial begin
@@ -272,10 +365,48 @@ module logic_bench;
                                expected_terms[2], expected_terms[3], expected_terms[4]);
                 if (read != 5) $fatal(1, "logic_bench: %s: calibrate needs five terms", checks_name);
                 calibrate();
+            end else if (command == "calibrate_requesting") begin
+                read = $fscanf(check_file, "%d %d %d %d %d", expected_terms[0], expected_terms[1],
+                               expected_terms[2], expected_terms[3], expected_terms[4]);
+                if (read != 5) $fatal(1, "logic_bench: %s: calibrate_requesting needs five terms", checks_name);
+                bg_req = 1'b1;
+                calibrate();
+                bg_req = 1'b0;
+            end else if (command == "results") begin
+                read = $fscanf(check_file, "%d %d %d %d %d %d", expected_results[0], expected_results[1],
+                               expected_results[2], expected_results[3], expected_results[4], expected_results[5]);
+                if (read != 6) $fatal(1, "logic_bench: %s: results needs six results", checks_name);
+                results_known = 1'b1;
             end else if (command == "code") begin
                 if ($fscanf(check_file, "%f %d", volts, expected) != 2)
                     $fatal(1, "logic_bench: %s: code needs an input and a code", checks_name);
                 check_code(volts, expected);
+            end else if (command == "code_requesting") begin
+                if ($fscanf(check_file, "%f %d", volts, expected) != 2)
+                    $fatal(1, "logic_bench: %s: code_requesting needs an input and a code", checks_name);
+                check_code(volts, expected, 1'b1);
+            end else if (command == "rounds") begin
+                if ($fscanf(check_file, "%d %f %d", rounds, volts, expected) != 3)
+                    $fatal(1, "logic_bench: %s: rounds needs a count, an input and a code", checks_name);
+                background_rounds(rounds, volts, expected);
+            end else if (command == "terms") begin
+                read = $fscanf(check_file, "%d %d %d %d %d %d", wanted_terms[0], wanted_terms[1], wanted_terms[2],
+                               wanted_terms[3], wanted_terms[4], tolerance);
+                if (read != 6) $fatal(1, "logic_bench: %s: terms needs five terms and a tolerance", checks_name);
+                check_terms(tolerance);
+            end else if (command == "term") begin
+                if ($fscanf(check_file, "%d %d %d", read, expected, tolerance) != 3 || read < 5 || read > 9)
+                    $fatal(1, "logic_bench: %s: term needs a bit from 9 to 5, a term and a tolerance", checks_name);
+                if (term(read) > expected + tolerance || term(read) < expected - tolerance)
+                    fail($sformatf("E%0d = %0d, not %0d within %0d", read, term(read), expected, tolerance));
+            end else if (command == "replace") begin
+                if ($fscanf(check_file, "%s", replacement) != 1)
+                    $fatal(1, "logic_bench: %s: replace needs a parameter file", checks_name);
+                replace_array(replacement);
+            end else if (command == "reset_in_background") begin
+                if ($fscanf(check_file, "%f %d", volts, expected) != 2)
+                    $fatal(1, "logic_bench: %s: reset_in_background needs an input and a code", checks_name);
+                reset_in_background(volts, expected);
             end else if (command == "transition") begin
                 if ($fscanf(check_file, "%f %f %d %d", volts, delta, below, above) != 4)
                     $fatal(1, "logic_bench: %s: transition needs an input, a step and two codes", checks_name);

@@ -44,34 +44,44 @@ xcd vdda 0 vrefp vrefn vdda 0 0 0 0 calp caln caldac
 * cycles 6 and 7: sample with P at 0 V, then hold code 0 on P
 * cycles 12 and 13: sample after the step, the second kick (rst falls at 13.5 periods)
 * cycles 14 and 15: first decision pattern, then bit 8 added to read the array gain
+* cycles 16 and 17: code 1023 on P
+* cycles 18 and 19: a background offset slot's precharge after it, the third kick (rst falls at
+* 19.5 periods): every plate but b4 and bs moves a full reference step
 vrst rst_s 0 pwl(0 {vdd} {2.5*tclk+td} {vdd} {2.5*tclk+td+tr} 0
 + {3*tclk+td} 0 {3*tclk+td+tr} {vdd} {4.5*tclk+td} {vdd} {4.5*tclk+td+tr} 0
 + {6*tclk+td} 0 {6*tclk+td+tr} {vdd} {7.5*tclk+td} {vdd} {7.5*tclk+td+tr} 0
-+ {12*tclk+td} 0 {12*tclk+td+tr} {vdd} {13.5*tclk+td} {vdd} {13.5*tclk+td+tr} 0)
++ {12*tclk+td} 0 {12*tclk+td+tr} {vdd} {13.5*tclk+td} {vdd} {13.5*tclk+td+tr} 0
++ {18*tclk+td} 0 {18*tclk+td+tr} {vdd} {19.5*tclk+td} {vdd} {19.5*tclk+td+tr} 0)
 rrst rst_s rst 100
 vsmp smp_s 0 pwl(0 0 {6*tclk+td} 0 {6*tclk+td+tr} {vdd} {8*tclk+td} {vdd} {8*tclk+td+tr} 0
 + {12*tclk+td} 0 {12*tclk+td+tr} {vdd} {14*tclk+td} {vdd} {14*tclk+td+tr} 0)
 rsmp smp_s smp 100
 
 * P side codes; N takes the complement
-vp9 p9_s 0 pwl(0 0 {14*tclk+td} 0 {14*tclk+td+tr} {vdd})
-vn9 n9_s 0 pwl(0 {vdd} {14*tclk+td} {vdd} {14*tclk+td+tr} 0)
+vp9 p9_s 0 pwl(0 0 {14*tclk+td} 0 {14*tclk+td+tr} {vdd} {18*tclk+td} {vdd} {18*tclk+td+tr} 0)
+vn9 n9_s 0 pwl(0 {vdd} {14*tclk+td} {vdd} {14*tclk+td+tr} 0 {18*tclk+td} 0 {18*tclk+td+tr} {vdd})
 vp8 p8_s 0 pwl(0 0 {3*tclk+td} 0 {3*tclk+td+tr} {vdd} {8*tclk+td} {vdd} {8*tclk+td+tr} 0
-+ {15*tclk+td} 0 {15*tclk+td+tr} {vdd})
++ {15*tclk+td} 0 {15*tclk+td+tr} {vdd} {18*tclk+td} {vdd} {18*tclk+td+tr} 0)
 vn8 n8_s 0 pwl(0 {vdd} {3*tclk+td} {vdd} {3*tclk+td+tr} 0 {8*tclk+td} 0 {8*tclk+td+tr} {vdd}
-+ {15*tclk+td} {vdd} {15*tclk+td+tr} 0)
-vplow plow_s 0 pwl(0 0 {3*tclk+td} 0 {3*tclk+td+tr} {vdd} {8*tclk+td} {vdd} {8*tclk+td+tr} 0)
-vnlow nlow_s 0 pwl(0 {vdd} {3*tclk+td} {vdd} {3*tclk+td+tr} 0 {8*tclk+td} 0 {8*tclk+td+tr} {vdd})
-vp4 p4_s 0 pwl(0 {vdd} {8*tclk+td} {vdd} {8*tclk+td+tr} 0)
-vn4 n4_s 0 pwl(0 0 {8*tclk+td} 0 {8*tclk+td+tr} {vdd})
-vps ps_s 0 pwl(0 {vdd} {5*tclk+td} {vdd} {5*tclk+td+tr} 0)
-vns ns_s 0 pwl(0 0 {5*tclk+td} 0 {5*tclk+td+tr} {vdd})
++ {15*tclk+td} {vdd} {15*tclk+td+tr} 0 {18*tclk+td} 0 {18*tclk+td+tr} {vdd})
+vplow plow_s 0 pwl(0 0 {3*tclk+td} 0 {3*tclk+td+tr} {vdd} {8*tclk+td} {vdd} {8*tclk+td+tr} 0
++ {16*tclk+td} 0 {16*tclk+td+tr} {vdd} {18*tclk+td} {vdd} {18*tclk+td+tr} 0)
+vnlow nlow_s 0 pwl(0 {vdd} {3*tclk+td} {vdd} {3*tclk+td+tr} 0 {8*tclk+td} 0 {8*tclk+td+tr} {vdd}
++ {16*tclk+td} {vdd} {16*tclk+td+tr} 0 {18*tclk+td} 0 {18*tclk+td+tr} {vdd})
+vpt pt_s 0 pwl(0 0 {3*tclk+td} 0 {3*tclk+td+tr} {vdd} {8*tclk+td} {vdd} {8*tclk+td+tr} 0)
+vnt nt_s 0 pwl(0 {vdd} {3*tclk+td} {vdd} {3*tclk+td+tr} 0 {8*tclk+td} 0 {8*tclk+td+tr} {vdd})
+vp4 p4_s 0 pwl(0 {vdd} {8*tclk+td} {vdd} {8*tclk+td+tr} 0 {16*tclk+td} 0 {16*tclk+td+tr} {vdd})
+vn4 n4_s 0 pwl(0 0 {8*tclk+td} 0 {8*tclk+td+tr} {vdd} {16*tclk+td} {vdd} {16*tclk+td+tr} 0)
+vps ps_s 0 pwl(0 {vdd} {5*tclk+td} {vdd} {5*tclk+td+tr} 0 {18*tclk+td} 0 {18*tclk+td+tr} {vdd})
+vns ns_s 0 pwl(0 0 {5*tclk+td} 0 {5*tclk+td+tr} {vdd} {18*tclk+td} {vdd} {18*tclk+td+tr} 0)
 rp9 p9_s p9 100
 rn9 n9_s n9 100
 rp8 p8_s p8 100
 rn8 n8_s n8 100
 rplow plow_s plow 100
 rnlow nlow_s nlow 100
+rpt pt_s pt 100
+rnt nt_s nt 100
 rp4 p4_s p4 100
 rn4 n4_s n4 100
 rps ps_s ps 100
@@ -80,8 +90,8 @@ rns ns_s ns 100
 * both sides with their bootstraps, the comparator on the top plates
 xbp vdda 0 inp smp vgp bootstrap
 xbn vdda 0 inn smp vgn bootstrap
-xdp vdda 0 vrefp vrefn vcmt inp vgp rst smp p9 p8 plow plow plow p4 plow plow plow plow plow ps vdda 0 calp topp cdac
-xdn vdda 0 vrefp vrefn vcmt inn vgn rst smp n9 n8 nlow nlow nlow n4 nlow nlow nlow nlow nlow ns 0 vdda caln topn cdac
+xdp vdda 0 vrefp vrefn vcmt inp vgp rst smp p9 p8 plow plow plow p4 plow plow plow plow pt ps vdda 0 calp topp cdac
+xdn vdda 0 vrefp vrefn vcmt inn vgn rst smp n9 n8 nlow nlow nlow n4 nlow nlow nlow nlow nt ns 0 vdda caln topn cdac
 xcmp vdda 0 vrefp topp topn clk dec comparator
 
 * next stage of dec: a minimum inverter and its wire
@@ -92,7 +102,7 @@ xwireb decb 0 cparasitic c=2f
 
 * A 100 ps step limit in place of the 20 ps output step gave the same residue within 0.0001 LSB
 * at every corner, in less than half the time.
-.tran 20p {16*tclk+1n} 0 100p
+.tran 20p {20*tclk+1n} 0 100p
 
 .control
 save topp topn vcmt clk vrefp vrefn vdda
@@ -115,21 +125,26 @@ let gain = 2*(pafter - pbefore - nafter + nbefore)/reference
 * alike by about a millivolt before rst falls, which is common mode and not reset residue.
 meas tran tprecharge when v(clk)=$&vmid fall=5
 meas tran tsample when v(clk)=$&vmid fall=14
+meas tran tbackground when v(clk)=$&vmid fall=20
 let dp = v(topp) - v(vcmt)
 let dn = v(topn) - v(vcmt)
 meas tran p1 find dp at=$&tprecharge
 meas tran n1 find dn at=$&tprecharge
 meas tran p2 find dp at=$&tsample
 meas tran n2 find dn at=$&tsample
+meas tran p3 find dp at=$&tbackground
+meas tran n3 find dn at=$&tbackground
 
 * one LSB on a top plate is the array gain times vref/1024
 let lsb = gain*reference/1024
 let precharge = max(abs(p1), abs(n1))/lsb
 let sample = max(abs(p2), abs(n2))/lsb
-let residue = max(precharge, sample)
+let background = max(abs(p3), abs(n3))/lsb
+let residue = max(max(precharge, sample), background)
 echo "gain = $&gain"
 echo "residue_precharge_lsb = $&precharge"
 echo "residue_sample_lsb = $&sample"
+echo "residue_background_lsb = $&background"
 echo "residue_lsb = $&residue"
 .endc
 .end

@@ -384,3 +384,23 @@ model that the run compares at its end was not among its prerequisites. The targ
 model too, the run checks for ngspice, vvp, the sequencer image, the model and the kit before it
 starts, and it reports each calibration slot, the terms, each code and each background result as
 the sequencer's log records them.
+
+Package calls in Icarus
+-----------------------
+The background step makes every model block load its parameters again from a second file. The
+first version set a package variable from the bench and called a void package function, and the
+logic bench's term check took the wanted terms as an unpacked array argument. Icarus refuses all
+three (a syntax error and "subroutine ports with unpacked dimensions are not yet supported"). The
+package now has a function that checks the new file opens and returns a bit, and the wanted terms
+are the bench's own array.
+
+Background terms and the rounding
+---------------------------------
+The terms are recomputed from the six result words in one step, each written out as a sum of the
+residues with weights 16, 8, 4, 2 and 1 in 1/512 of 1/32 LSB and rounded half up once at the end.
+For words without fraction this equals the power-up recursion, which rounds each halving half up,
+in every one of 2000 random sets of results within ±60 of 512 (tests/test_logic_bench.py); the
+logic bench's held rounds on unchanged results leave every term as it was. Over the whole
+0 to 1023 range one set in 300,000 differs, where a term saturates at ±511 and the two clip at
+different steps. The recompute and the six word updates take the sequencer from 117 to 205
+flip-flops and from 18,500 to 43,100 µm² of cells (make logic-flow), with 0.74 ns of setup slack left.

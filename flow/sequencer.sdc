@@ -11,12 +11,16 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Inputs
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {dec rst_n}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {dec rst_n bg_req}]
 
 # dec comes from the comparator's latch, which fires on the falling edge and holds until the next
 # one. It is timed from the fall, so the rising edge that takes it has the whole high phase of hold.
 set_input_delay -clock clk -clock_fall -max 4.0 [get_ports dec]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports dec]
+
+# bg_req comes from the user's logic on the rising edge and may take half a cycle to arrive
+set_input_delay -clock clk -max [expr {$clk_period / 2}] [get_ports bg_req]
+set_input_delay -clock clk -min 0.0 [get_ports bg_req]
 
 # rst_n is asynchronous and reaches only the two-flop synchroniser
 set_false_path -from [get_ports rst_n]

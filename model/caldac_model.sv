@@ -9,11 +9,16 @@ module caldac_model (
     real level_p [32];
     real level_n [32];
 
-    initial
+    task automatic load();
         for (int k = 0; k < 32; k++) begin
             level_p[k] = model_parameters::lookup($sformatf("calp%0d", k));
             level_n[k] = model_parameters::lookup($sformatf("caln%0d", k));
         end
+        calp = level_p[code];
+        caln = level_n[code];
+    endtask
+
+    initial load();
 
     always @(code) begin
         calp = level_p[code];

@@ -42,12 +42,12 @@ module cdac_model #(
         endcase
     endfunction
 
-    initial begin
+    // Weights, references and temperature; a bench that steps them loads again between samples
+    task automatic load();
         total = 0.0;
         for (int k = 0; k < PLATES; k++) begin
             weight[k] = model_parameters::lookup({SIDE, ".", plate_name(k)});
             total += weight[k];
-            sampled[k] = 0.0;
         end
         cal_weight  = model_parameters::lookup({SIDE, ".cal"});
         parasitic   = model_parameters::lookup({SIDE, ".parasitic"});
@@ -56,6 +56,11 @@ module cdac_model #(
         vrefn       = model_parameters::lookup("vrefn");
         vcmt        = model_parameters::lookup("vcmt");
         temperature = model_parameters::lookup("temperature");
+    endtask
+
+    initial begin
+        load();
+        for (int k = 0; k < PLATES; k++) sampled[k] = 0.0;
         sampled_cal   = 0.0;
         sampled_noise = 0.0;
         source.start(longint'(model_parameters::lookup({SIDE, ".seed"})));

@@ -15,9 +15,13 @@ module comparator_model (
 
     gaussian_source source ();
 
-    initial begin
+    task automatic load();
         offset = model_parameters::lookup("offset");
         noise  = model_parameters::lookup("noise");
+    endtask
+
+    initial begin
+        load();
         source.start(longint'(model_parameters::lookup("comparator.seed")));
         dec = 1'b0;
     end

@@ -2,9 +2,23 @@
 
 package model_parameters;
 
-    // The file named by +parameters=FILE
+    // A bench that steps the parameters names the new file here and has each model block load again
+    string replacement = "";
+
+    // Returns 0 when the file cannot be opened
+    function automatic bit replace(input string name);
+        int handle;
+        handle = $fopen(name, "r");
+        if (handle == 0) return 1'b0;
+        $fclose(handle);
+        replacement = name;
+        return 1'b1;
+    endfunction
+
+    // The file named by +parameters=FILE, or its replacement
     function automatic string file_name();
         string name;
+        if (replacement != "") return replacement;
         if (!$value$plusargs("parameters=%s", name))
             $fatal(1, "model: no +parameters=FILE given");
         return name;

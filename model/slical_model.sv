@@ -7,12 +7,14 @@ module slical_model (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        noisy,
+    input  logic        bg_req,
     input  real         vinp,
     input  real         vinn,
     output logic [9:0]  code,
     output logic        valid,
     output logic        cal_done,
-    output logic [49:0] terms
+    output logic [49:0] terms,
+    output logic [9:0]  result
 );
 
     logic        rst;
@@ -27,7 +29,7 @@ module slical_model (
     real         topn;
 
     sequencer sequencer (
-        .clk, .rst_n, .dec, .rst, .smp, .dp, .dn, .cal, .code, .valid, .cal_done, .terms
+        .clk, .rst_n, .dec, .bg_req, .rst, .smp, .dp, .dn, .cal, .code, .valid, .cal_done, .terms, .result
     );
 
     cdac_model #(.SIDE("p")) array_p (.rst, .smp, .noisy, .drive(dp), .vin(vinp), .vcal(calp), .top(topp));

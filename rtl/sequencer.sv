@@ -2,12 +2,15 @@
 // bits 9 to 5), each a two-cycle precharge and a 10-step search over 32 x b4..b0 + cal, and keeps one
 // signed error word per bit in 1/32 LSB. It then converts continuously, 12 cycles a code, while the cal
 // code and the two coarse units subtract the summed errors of the bits kept so far. valid pulses for one
-// cycle with each new code.
+// cycle with each new code. A request on bg_req turns the next slot into a background slot, which
+// measures the next of the offset and bits 9 to 5 again and averages the result into its word; the
+// terms are recomputed from the words at the start of the slot after that.
 
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        dec,
+    input  logic        bg_req,
     output logic        rst,
     output logic        smp,
     output logic [13:0] dp,
@@ -16,7 +19,8 @@ module sequencer (
     output logic [9:0]  code,
     output logic        valid,
     output logic        cal_done,
-    output logic [49:0] terms
+    output logic [49:0] terms,
+    output logic [9:0]  result
 );
 
     localparam logic [2:0] SLOT_OFFSET  = 3'd0;
@@ -24,7 +28,9 @@ module sequencer (
     localparam logic [2:0] SLOT_IDLE    = 3'd7;
     localparam logic [3:0] LAST_CYCLE   = 4'd11;
 
-    localparam int SUM_BITS = 14;
+    localparam int SUM_BITS  = 14;
+    localparam int WORD_BITS = 14;
+    localparam int FINE_BITS = 24;
 
     // dp and dn are {qb, qa, bs, bt, b9..b0}; the coarse units rest with qa up and qb down on P
     localparam logic [1:0] COARSE_REST = 2'b01;
@@ -48,8 +54,13 @@ module sequencer (
     logic [3:0]                 cycle;
     logic                       reset_phase;
     logic                       reset_end;
-    logic [9:0]                 offset_result;
     logic signed [SUM_BITS-1:0] sum;
+
+    // One result word for each measurement (the offset, then bits 9..5): 10 bits of a result and
+    // 4 bits of fraction
+    logic [5:0][WORD_BITS-1:0]  words;
+    logic [2:0]                 background_slot;
+    logic                       recompute;
 
     // Helpers
     function automatic logic signed [9:0] term(input logic [49:0] words, input int k);
@@ -85,6 +96,37 @@ module sequencer (
         else                  return half[9:0];
     endfunction
 
+    // Terms from the result words, R_k = W_O - W_k: E_9 = R_9 / 2 and E_k = (R_k - sum of the higher
+    // terms) / 2 carried exactly, in 1/512 of 1/32 LSB, and rounded half up once at the end. With
+    // words that hold no fraction this gives the power-up terms exactly.
+    function automatic logic [49:0] recomputed_terms(input logic [5:0][WORD_BITS-1:0] w);
+        logic signed [FINE_BITS-1:0] residue [5];
+        logic signed [FINE_BITS-1:0] fine [5];
+        logic signed [FINE_BITS-1:0] rounded;
+        logic [49:0]                 packed_terms;
+        for (int k = 0; k < 5; k++)
+            residue[k] = $signed({{(FINE_BITS - WORD_BITS){1'b0}}, w[0]}) - $signed({{(FINE_BITS - WORD_BITS){1'b0}}, w[k + 1]});
+        // index 0 is bit 9
+        fine[0] = residue[0] <<< 4;
+        fine[1] = (residue[1] <<< 4) - (residue[0] <<< 3);
+        fine[2] = (residue[2] <<< 4) - (residue[1] <<< 3) - (residue[0] <<< 2);
+        fine[3] = (residue[3] <<< 4) - (residue[2] <<< 3) - (residue[1] <<< 2) - (residue[0] <<< 1);
+        fine[4] = (residue[4] <<< 4) - (residue[3] <<< 3) - (residue[2] <<< 2) - (residue[1] <<< 1) - residue[0];
+        for (int k = 0; k < 5; k++) begin
+            rounded = (fine[k] + FINE_BITS'(256)) >>> 9;
+            packed_terms[(4 - k) * 10 +: 10] = (rounded > 511)  ? 10'h1ff :
+                                               (rounded < -512) ? 10'h200 : rounded[9:0];
+        end
+        return packed_terms;
+    endfunction
+
+    // W + (16 X - W) / 16, the division rounded half up
+    function automatic logic [WORD_BITS-1:0] averaged(input logic [WORD_BITS-1:0] word, input logic [9:0] measured);
+        logic signed [WORD_BITS+1:0] step;
+        step = ($signed({2'b00, measured, 4'b0000}) - $signed({2'b00, word}) + (WORD_BITS + 2)'(8)) >>> 4;
+        return WORD_BITS'($signed({2'b00, word}) + step);
+    endfunction
+
     function automatic logic [13:0] precharge_pattern(input logic [2:0] s);
         logic [9:0] bits;
         if (s == SLOT_OFFSET) return {COARSE_REST, 1'b1, 1'b0, 10'b00000_10000};
@@ -107,8 +149,11 @@ module sequencer (
     logic                       valid_next;
     logic                       cal_done_next;
     logic [49:0]                terms_next;
-    logic [9:0]                 offset_result_next;
     logic signed [SUM_BITS-1:0] sum_next;
+    logic [5:0][WORD_BITS-1:0]  words_next;
+    logic [2:0]                 background_slot_next;
+    logic                       recompute_next;
+    logic [9:0]                 result_next;
 
     logic                       converting;
     logic [3:0]                 bit_index;
@@ -126,8 +171,14 @@ module sequencer (
     logic signed [9:0]          new_term_kept;
     logic signed [9:0]          new_term_dropped;
     logic signed [9:0]          new_term;
+    logic                       measuring;
+    logic [9:0]                 measured;
+    logic [9:0]                 offset_result;
+    logic [WORD_BITS-1:0]       word_averaged;
+    logic [49:0]                terms_recomputed;
 
     assign converting = (slot == SLOT_CONVERT);
+    assign measuring  = (slot <= 3'd5);
     assign bit_index  = LAST_CYCLE - cycle;
 
     // The search register is the driver pattern while converting and {b4..b0, cal} while calibrating
@@ -140,6 +191,12 @@ module sequencer (
     assign trial_high                = trial[9:1];
     assign code_high                 = dp[9:1];
     assign {search_bits, search_cal} = trial_next;
+
+    // Result of a calibration slot, and its word
+    assign measured         = {trial_high, ~dec};
+    assign offset_result    = words[0][WORD_BITS-1:4];
+    assign word_averaged    = averaged(words[slot], measured);
+    assign terms_recomputed = recomputed_terms(words);
 
     // Correction for the bit under test and the next one
     always_comb begin
@@ -160,34 +217,60 @@ module sequencer (
     assign new_term         = dec ? new_term_dropped : new_term_kept;
 
     always_comb begin
-        slot_next          = slot;
-        cycle_next         = (cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
-        smp_next           = smp;
-        dp_next            = dp;
-        cal_next           = cal;
-        code_next          = code;
-        valid_next         = 1'b0;
-        cal_done_next      = cal_done;
-        terms_next         = terms;
-        offset_result_next = offset_result;
-        sum_next           = sum;
+        slot_next            = slot;
+        cycle_next           = (cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
+        smp_next             = smp;
+        dp_next              = dp;
+        cal_next             = cal;
+        code_next            = code;
+        valid_next           = 1'b0;
+        cal_done_next        = cal_done;
+        terms_next           = terms;
+        sum_next             = sum;
+        words_next           = words;
+        background_slot_next = background_slot;
+        recompute_next       = recompute;
+        result_next          = result;
 
         if (cycle == LAST_CYCLE) begin
             // Last decision of the slot
-            if (slot == SLOT_OFFSET) begin
-                offset_result_next = {trial_high, ~dec};
-            end else if (converting) begin
+            if (converting) begin
                 code_next  = {code_high, ~dec};
                 valid_next = 1'b1;
-            end else if (slot != SLOT_IDLE) begin
-                terms_next[(10 - slot - 5) * 10 +: 10] = new_term;
-                sum_next = sum + SUM_BITS'(new_term);
-                if (slot == 3'd5) cal_done_next = 1'b1;
+            end else if (measuring) begin
+                result_next = measured;
+                if (cal_done) begin
+                    words_next[slot] = word_averaged;
+                    recompute_next   = 1'b1;
+                end else begin
+                    words_next[slot] = {measured, 4'b0000};
+                    if (slot != SLOT_OFFSET) begin
+                        terms_next[(10 - slot - 5) * 10 +: 10] = new_term;
+                        sum_next = sum + SUM_BITS'(new_term);
+                    end
+                    if (slot == 3'd5) cal_done_next = 1'b1;
+                end
             end
 
-            // Cycle 0 of the next slot
-            slot_next = (slot == SLOT_IDLE) ? SLOT_OFFSET :
-                        (slot >= 3'd5)      ? SLOT_CONVERT : slot + 3'd1;
+            // Terms of the words that the slot before last updated
+            if (recompute) begin
+                terms_next     = terms_recomputed;
+                recompute_next = 1'b0;
+            end
+
+            // Cycle 0 of the next slot: the power-up order, then conversions with a background slot
+            // after any conversion that ends with bg_req high
+            if (slot == SLOT_IDLE) begin
+                slot_next = SLOT_OFFSET;
+            end else if (!cal_done) begin
+                slot_next = (slot == 3'd5) ? SLOT_CONVERT : slot + 3'd1;
+            end else if (converting && bg_req) begin
+                slot_next            = background_slot;
+                background_slot_next = (background_slot == 3'd5) ? SLOT_OFFSET : background_slot + 3'd1;
+            end else begin
+                slot_next = SLOT_CONVERT;
+            end
+
             if (slot_next == SLOT_CONVERT) begin
                 smp_next = 1'b1;
                 dp_next  = {COARSE_REST, 12'd0};
@@ -224,31 +307,37 @@ module sequencer (
     // Registers
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            slot          <= SLOT_IDLE;
-            cycle         <= LAST_CYCLE;
-            reset_phase   <= 1'b0;
-            smp           <= 1'b1;
-            dp            <= {COARSE_REST, 12'd0};
-            cal           <= 5'd16;
-            code          <= 10'd0;
-            valid         <= 1'b0;
-            cal_done      <= 1'b0;
-            terms         <= 50'd0;
-            offset_result <= 10'd0;
-            sum           <= '0;
+            slot            <= SLOT_IDLE;
+            cycle           <= LAST_CYCLE;
+            reset_phase     <= 1'b0;
+            smp             <= 1'b1;
+            dp              <= {COARSE_REST, 12'd0};
+            cal             <= 5'd16;
+            code            <= 10'd0;
+            valid           <= 1'b0;
+            cal_done        <= 1'b0;
+            terms           <= 50'd0;
+            sum             <= '0;
+            words           <= '0;
+            background_slot <= SLOT_OFFSET;
+            recompute       <= 1'b0;
+            result          <= 10'd0;
         end else begin
-            slot          <= slot_next;
-            cycle         <= cycle_next;
-            reset_phase   <= (cycle_next <= 4'd1);
-            smp           <= smp_next;
-            dp            <= dp_next;
-            cal           <= cal_next;
-            code          <= code_next;
-            valid         <= valid_next;
-            cal_done      <= cal_done_next;
-            terms         <= terms_next;
-            offset_result <= offset_result_next;
-            sum           <= sum_next;
+            slot            <= slot_next;
+            cycle           <= cycle_next;
+            reset_phase     <= (cycle_next <= 4'd1);
+            smp             <= smp_next;
+            dp              <= dp_next;
+            cal             <= cal_next;
+            code            <= code_next;
+            valid           <= valid_next;
+            cal_done        <= cal_done_next;
+            terms           <= terms_next;
+            sum             <= sum_next;
+            words           <= words_next;
+            background_slot <= background_slot_next;
+            recompute       <= recompute_next;
+            result          <= result_next;
         end
     end
 

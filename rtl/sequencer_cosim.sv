@@ -6,28 +6,29 @@
 // so the outputs are split into ports of at most 32 bits. Icarus keeps their declared order, and the
 // d_cosim instance lists each port most significant bit first.
 module sequencer_cosim (
-    input  logic [2:0]  in,            // {dec, rst_n, clk}
+    input  logic [3:0]  in,            // {bg_req, dec, rst_n, clk}
     output logic [15:0] drive_p,       // {rst, smp, dp[13:0]}
     output logic [18:0] drive_n,       // {dn[13:0], cal[4:0]}
-    output logic [11:0] status,        // {cal_done, valid, code[9:0]}
+    output logic [21:0] status,        // {result[9:0], cal_done, valid, code[9:0]}
     output logic [29:0] terms_upper,   // {E_9, E_8, E_7}
     output logic [19:0] terms_lower    // {E_6, E_5}
 );
 
-    logic        clk, rst_n, dec;
+    logic        clk, rst_n, dec, bg_req;
     logic        rst, smp, valid, cal_done;
     logic [13:0] dp, dn;
     logic [4:0]  cal;
     logic [9:0]  code;
+    logic [9:0]  result;
     logic [49:0] terms;
 
-    assign {dec, rst_n, clk} = in;
+    assign {bg_req, dec, rst_n, clk} = in;
 
     sequencer core (.*);
 
     assign drive_p     = {rst, smp, dp};
     assign drive_n     = {dn, cal};
-    assign status      = {cal_done, valid, code};
+    assign status      = {result, cal_done, valid, code};
     assign terms_upper = terms[49:20];
     assign terms_lower = terms[19:0];
 
@@ -38,6 +39,8 @@ module sequencer_cosim (
     integer  edges;
     realtime edge_time;
     logic    reported = 1'b0;
+    logic [2:0] finished_slot = 3'd7;
+    logic       finished_background = 1'b0;
 
     initial log_file = $fopen("sequencer.log", "w");
 
@@ -46,6 +49,12 @@ module sequencer_cosim (
         else        edges <= edges + 1;
 
     always @(posedge clk) edge_time = $realtime;
+
+    // A calibration slot's result is registered on the edge that ends its last cycle
+    always @(posedge clk) begin
+        finished_slot       <= (core.cycle == 4'd11 && core.slot <= 3'd5) ? core.slot : 3'd7;
+        finished_background <= cal_done;
+    end
 
     always @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -59,6 +68,12 @@ module sequencer_cosim (
             end
             if (valid === 1'b1 && cal_done === 1'b1)
                 $fdisplay(log_file, "code time_ns=%0.3f value=%0d", edge_time, code);
+            if (finished_slot == 3'd0)
+                $fdisplay(log_file, "result time_ns=%0.3f slot=O kind=%0s value=%0d", edge_time,
+                          finished_background ? "background" : "power-up", result);
+            else if (finished_slot != 3'd7)
+                $fdisplay(log_file, "result time_ns=%0.3f slot=%0d kind=%0s value=%0d", edge_time,
+                          10 - int'(finished_slot), finished_background ? "background" : "power-up", result);
             $fflush(log_file);
         end
     end

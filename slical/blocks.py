@@ -184,9 +184,13 @@ def bench_deck(bench):
     return f"{title}\n.include header.spice\n.include cells.spice\n{body}"
 
 
-def measure(environment, folder):
-    """Run every block deck in its own subfolder of folder and return the model's values."""
-    header, cells, folder = spice.run_inputs(environment, folder, "")
+def measure(environment, folder, header=None):
+    """Run every block deck in its own subfolder of folder and return the model's values.
+
+    header, if given, takes the place of the run's own (another temperature, say).
+    """
+    own, cells, folder = spice.run_inputs(environment, folder, "")
+    header = header or own
     parameters = spice.deck_parameters(header)
     if "vref" not in parameters:
         raise MeasureError("the header sets no vref")

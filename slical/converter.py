@@ -18,14 +18,32 @@ DECK = spice.CONVERTER_DECK
 
 
 def schedule(parameters):
-    """The six differential inputs and the times at which the deck applies each, in ns."""
+    """The differential inputs and the times at which the deck applies each, in ns."""
     try:
         count = int(parameters["inputs"])
-        start, period = parameters["tin0"] * 1e9, parameters["tconv"] * 1e9
-        levels = [parameters[f"vd{n}"] for n in range(1, count + 1)]
+        entries = [(parameters[f"tin{n}"] * 1e9, parameters[f"vd{n}"]) for n in range(1, count + 1)]
     except KeyError as missing:
         raise measure.MeasureError(f"the deck defines no parameter {missing}") from None
-    return [(start + n * period, level) for n, level in enumerate(levels)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(entries, entries[1:])):
+        raise measure.MeasureError("the deck applies its inputs out of order")
+    return entries
+
+
+def requests(parameters):
+    """How many of the first conversions end with bg_req high: those whose slot ends before treq.
+
+    Conversion n's slot starts six cycles after its input and lasts twelve.
+    """
+    try:
+        cycle = parameters["tclk"] * 1e9
+        until = parameters["treq"] * 1e9
+    except KeyError as missing:
+        raise measure.MeasureError(f"the deck defines no parameter {missing}") from None
+    count = 0
+    for start, _ in schedule(parameters):
+        if start + 18 * cycle < until:
+            count += 1
+    return count
 
 
 def figures(folder, log_text, deck_text, predicted, calibrate_only, fit_line=True):
@@ -37,8 +55,18 @@ def figures(folder, log_text, deck_text, predicted, calibrate_only, fit_line=Tru
         result["term_error"] = measure.term_error(events["terms"], predicted)
     if calibrate_only:
         return result, []
-    inputs = schedule(spice.deck_parameters(deck_text))
+    parameters = spice.deck_parameters(deck_text)
+    inputs = schedule(parameters)
     pairs = measure.pair_codes(events["samples"], events["codes"], inputs, len(inputs))
+    background = measure.background_results(events["results"])
+    if len(background) != requests(parameters):
+        raise measure.MeasureError(f"the run made {len(background)} background slots, not {requests(parameters)}")
+    for slot, (power_up, measured) in background.items():
+        name = "offset" if slot == "O" else f"bit{slot}"
+        result[f"background_{name}"] = measured
+        result[f"power_up_{name}"] = power_up
+    if background:
+        result["background_error"] = max(abs(measured - power_up) for power_up, measured in background.values())
     measures = measure.ngspice_measures(log_text)
     if fit_line:
         result["dc_error_lsb"] = measure.dc_error([volts for volts, _ in pairs], [code for _, code in pairs])
@@ -52,13 +80,14 @@ def has_mismatch(header):
     return "_mismatch" in header
 
 
-def model_agreement(folder, environment, pairs):
-    """The model at this corner and seed on the same inputs: its figures and the predicted terms.
+def model_agreement(folder, environment, pairs, requested):
+    """The model at this corner and seed on the same inputs and requests: its figures and the
+    predicted terms.
 
     The model runs without noise here, because the transistor deck is noiseless in transient.
     """
     parameters, values = model.block_parameters(environment, folder)
-    converted = model.run(folder, parameters, [volts for volts, _ in pairs], noise="none")
+    converted = model.run(folder, parameters, [volts for volts, _ in pairs], noise="none", requests=requested)
     result = {"code_diff_lsb": max(abs(ours - theirs) for ours, (_, theirs) in zip(converted["codes"], pairs))}
     result |= {f"model_term{bit}": converted["terms"][bit] for bit in measure.TERM_BITS}
     result |= {f"model_code{number}": code for number, code in enumerate(converted["codes"], 1)}
@@ -76,21 +105,32 @@ class Progress:
         self.stream = stream
         self.done = 0
         self.samples = 0
+        self.calibrated = False
+        self.power_up = {}
 
     def describe(self, line):
+        """A line of the log in words, or None for one that needs none."""
         fields = dict(field.split("=", 1) for field in line.split()[1:] if "=" in field)
         kind = line.split(" ", 1)[0]
         if kind == "sample":
             self.samples += 1
-            name = (f"calibration slot {SLOTS[self.samples - 1]}" if self.samples <= len(SLOTS)
-                    else f"conversion {self.samples - len(SLOTS)}")
-            return f"{name} sampled at {float(fields['time_ns']):.0f} ns"
+            if self.calibrated or self.samples > len(SLOTS):
+                return None
+            return f"calibration slot {SLOTS[self.samples - 1]} sampled at {float(fields['time_ns']):.0f} ns"
         if kind == "cal_done":
+            self.calibrated = True
             return f"calibration done after {fields['cycles']} cycles"
         if kind == "term":
             return f"  E_{fields['bit']} = {fields['value']}/32 LSB"
         if kind == "code":
             return f"code {fields['value']} at {float(fields['time_ns']):.0f} ns"
+        if kind == "result":
+            name = "offset" if fields["slot"] == "O" else f"bit {fields['slot']}"
+            if fields["kind"] == "power-up":
+                self.power_up[name] = fields["value"]
+                return None
+            return (f"background slot, {name}: {fields['value']}/32 LSB "
+                    f"(power-up {self.power_up.get(name, '?')}/32 LSB) at {float(fields['time_ns']):.0f} ns")
         return line
 
     def __call__(self):
@@ -99,8 +139,9 @@ class Progress:
         text = self.log.read_text()
         lines = text.splitlines() if text.endswith("\n") else text.splitlines()[:-1]
         for line in lines[self.done:]:
-            if line.strip():
-                print(self.describe(line.strip()), file=self.stream, flush=True)
+            message = self.describe(line.strip()) if line.strip() else None
+            if message:
+                print(message, file=self.stream, flush=True)
         self.done = max(self.done, len(lines))
 
 
@@ -136,7 +177,8 @@ def run(folder, header, cells, environment, calibrate_only=False, deck_text=None
     log_text, cpu_minutes = spice.run(folder, environment, "converter.sp", watch)
     result, pairs = figures(folder, log_text, deck_text, predicted, calibrate_only, fit_line)
     if with_model:
-        agreement, predicted = model_agreement(folder / "model", environment, pairs)
+        requested = requests(spice.deck_parameters(deck_text))
+        agreement, predicted = model_agreement(folder / "model", environment, pairs, requested)
         terms = {bit: result[f"term{bit}"] for bit in measure.TERM_BITS}
         result |= agreement | {"term_error": measure.term_error(terms, predicted)}
     result["cpu_minutes"] = cpu_minutes
@@ -167,7 +209,7 @@ def main(argv=None):
         # A run by hand reports its progress; under signoff only the figures are printed
         watch = None if "SIGNOFF_DIR" in environment else Progress(folder / "sequencer.log")
         if watch:
-            print(f"converter: simulating in {folder}, about 10 CPU minutes", file=sys.stderr, flush=True)
+            print(f"converter: simulating in {folder}, about 12 CPU minutes", file=sys.stderr, flush=True)
         result, pairs = run(folder, header, cells, environment, options.calibrate_only,
                             with_model=not options.calibrate_only, watch=watch)
     except (measure.MeasureError, netlist.NetlistError, OSError) as error:

@@ -15,12 +15,15 @@ from slical import converter, measure, netlist, spice
 EXTRA_UNITS = 2
 CODES = (510, 513)
 
-# Two conversions instead of six: the run ends four conversion periods early
+# Two conversions instead of six and no background request: the run ends six slots early
 SETTINGS = {
     "inputs": "2",
     "vd1": f"{(CODES[0] + 0.5) / 512 - 1:.6f}",
     "vd2": f"{(CODES[1] + 0.5) / 512 - 1:.6f}",
+    "tin2": "1.75e-06",
+    "treq": "0",
     "tall": "2.15e-06",
+    "tfirst": "1.625e-06",
     "tlast": "2.125e-06",
 }
 

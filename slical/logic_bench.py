@@ -41,6 +41,7 @@ TERM_BITS = (9, 8, 7, 6, 5)
 # Checks
 DC_INPUTS = (-0.83, -0.52, -0.17, 0.22, 0.55, 0.88)
 KNOWN_CODES = (510, 513)
+STEP_CODE = 24
 RESET_INPUT = 0.3
 DNL_LIMIT = 0.3
 TRANSITION_STEP = LSB / 128
@@ -177,7 +178,8 @@ def error_term(residue, higher):
 
 
 def calibrate(converter):
-    """Stored terms {bit: E_k} in 1/32 LSB, and the smallest decision margin in volts."""
+    """Stored terms {bit: E_k} in 1/32 LSB, the smallest decision margin in volts, and the six
+    slots' results (the offset, then bits 9 to 5)."""
     results, margins = [], []
     for slot in range(6):
         precharge, search = slot_words(slot)
@@ -192,7 +194,20 @@ def calibrate(converter):
     terms = {}
     for slot, bit in enumerate(TERM_BITS, 1):
         terms[bit] = error_term(results[0] - results[slot], sum(terms.values()))
-    return terms, min(margins)
+    return terms, min(margins), results
+
+
+def averaged(word, measured):
+    """A result word after one background result: W + (16 X - W) / 16, rounded half up."""
+    return word + ((16 * measured - word + 8) >> 4)
+
+
+def recomputed_terms(words):
+    """Terms from the six result words (in 1/16 of a result), rounded half up once at the end."""
+    r9, r8, r7, r6, r5 = (words[0] - word for word in words[1:])
+    fine = {9: 16 * r9, 8: 16 * r8 - 8 * r9, 7: 16 * r7 - 8 * r8 - 4 * r9,
+            6: 16 * r6 - 8 * r7 - 4 * r8 - 2 * r9, 5: 16 * r5 - 8 * r6 - 4 * r7 - 2 * r8 - r9}
+    return {bit: max(-512, min(511, (value + 256) >> 9)) for bit, value in fine.items()}
 
 
 def correction(total):
@@ -279,6 +294,9 @@ class Case:
     known_term9: int = None
     known_step: int = None
     same_terms_as: str = None
+    background: bool = False
+    request_in_calibration: bool = False
+    step: Array = None
 
 
 def cases(base=IDEAL_UNITS):
@@ -296,6 +314,9 @@ def cases(base=IDEAL_UNITS):
         Case("mixed_errors", array(base, **mixed), reset=True),
         Case("offset_plus", array(base, 5e-3, **mixed), same_terms_as="mixed_errors"),
         Case("offset_minus", array(base, -5e-3, **mixed), same_terms_as="mixed_errors"),
+        Case("background_slots", array(base, **mixed), background=True),
+        Case("request_in_calibration", array(base, **mixed), request_in_calibration=True),
+        Case("background_step", array(base, **mixed), step=array(base, **mixed | {"p_p9": 2, "n_p9": 2})),
     ] + [Case(f"random_array_{seed}", random_array(base, seed), sweep=True) for seed in (11, 12, 13)]
 
 
@@ -337,11 +358,61 @@ def sweep_lines(case, terms):
     return lines
 
 
-def check_lines(case, terms):
+def background_lines(case, terms, results):
+    """Requests after single conversions, held rounds and a reset inside a background slot.
+
+    The codes before and after each background slot come from the charge equations, and rounds
+    on results that do not change must leave every term as it was.
+    """
+    words = " ".join(str(result) for result in results)
+    calibration = "calibrate " + " ".join(str(terms[bit]) for bit in TERM_BITS)
+    dc, _ = code_lines(case, terms, DC_INPUTS)
+    requested = ["code_requesting " + line.split(" ", 1)[1] for line in dc]
+    lines = [requested[0], dc[1], requested[2], dc[3], requested[4], dc[5]]
+    lines += ["rounds 2 " + dc[2].split(" ", 1)[1], "terms " + " ".join(str(terms[bit]) for bit in TERM_BITS) + " 0"]
+    lines += ["reset_in_background " + dc[3].split(" ", 1)[1], calibration, f"results {words}", requested[1], dc[4]]
+    return lines
+
+
+def step_lines(case, terms, results):
+    """A heavier bit 9 from the calibrated state on: E_9 after 16 and 32 rounds, within 1 of
+    16 (1 - (15/16)^n) above its power-up value for one unit on each side."""
+    stepped, margin, new_results = calibrate(case.step)
+    if margin < MARGIN:
+        raise LogicBenchError(f"{case.name}: a calibration decision of the stepped array sits on its threshold")
+    if stepped[9] - terms[9] != 16:
+        raise LogicBenchError(f"{case.name}: the stepped array moves E9 by {stepped[9] - terms[9]}, not 16")
+
+    # An input whose code no term between the two sets can move
+    volts = (STEP_CODE + 0.5) / 512 - 1
+    codes = [int(convert(converter, held, [volts])[0][0]) for converter in (case.converter, case.step)
+             for held in (terms, stepped)]
+    if len(set(codes)) != 1:
+        raise LogicBenchError(f"{case.name}: {volts} V converts to {codes} with the two arrays and term sets")
+
+    # The sequencer's own arithmetic must reach the stepped terms
+    words = [16 * result for result in results]
+    for _ in range(64):
+        words = [averaged(word, result) for word, result in zip(words, new_results)]
+    if recomputed_terms(words)[9] != stepped[9]:
+        raise LogicBenchError(f"{case.name}: the averaged words do not reach the stepped E9")
+
+    lines = [f"replace {case.name}_step.parameters", "results " + " ".join(str(result) for result in new_results)]
+    for rounds in (16, 32):
+        target = terms[9] + 16 * (1 - (15 / 16) ** rounds)
+        lines += [f"rounds 16 {volts:.12f} {codes[0]}", f"term 9 {round(target)} 1"]
+    return lines
+
+
+def check_lines(case, terms, results):
     """The bench's check list for one case."""
     calibration = "calibrate " + " ".join(str(terms[bit]) for bit in TERM_BITS)
     lines = ["split"] if case.split else []
-    lines.append(calibration)
+    if case.request_in_calibration:
+        lines.append("calibrate_requesting " + calibration.split(" ", 1)[1])
+    else:
+        lines.append(calibration)
+    lines.append("results " + " ".join(str(result) for result in results))
     dc, _ = code_lines(case, terms, DC_INPUTS)
     lines += dc
     if case.known_step is not None:
@@ -354,15 +425,19 @@ def check_lines(case, terms):
         during, _ = code_lines(case, terms, [RESET_INPUT])
         lines += ["reset_in_calibration", calibration] + dc
         lines += ["reset_in_conversion " + during[0].split(" ", 1)[1], calibration] + dc
+    if case.background:
+        lines += background_lines(case, terms, results)
+    if case.step is not None:
+        lines += step_lines(case, terms, results)
     if case.sweep:
         lines += sweep_lines(case, terms)
     return lines
 
 
 def build(case, folder, known_terms=None):
-    """Writes the case's parameter file and its check list, with the terms and codes that the
+    """Writes the case's parameter files and its check list, with the terms and codes that the
     array's charge equations give for the noise-free model; returns the terms."""
-    terms, margin = calibrate(case.converter)
+    terms, margin, results = calibrate(case.converter)
     if margin < MARGIN:
         raise LogicBenchError(f"{case.name}: a calibration decision sits on its threshold")
     if case.known_term9 is not None and terms[9] != case.known_term9:
@@ -370,7 +445,9 @@ def build(case, folder, known_terms=None):
     if case.same_terms_as and known_terms is not None and terms != known_terms[case.same_terms_as]:
         raise LogicBenchError(f"{case.name}: the comparator offset moves the reference terms")
     (folder / f"{case.name}.parameters").write_text(parameter_text(case.converter, case.name))
-    (folder / f"{case.name}.checks").write_text("\n".join(check_lines(case, terms)) + "\n")
+    if case.step is not None:
+        (folder / f"{case.name}_step.parameters").write_text(parameter_text(case.step, f"{case.name}, stepped"))
+    (folder / f"{case.name}.checks").write_text("\n".join(check_lines(case, terms, results)) + "\n")
     return terms
 
 

@@ -23,8 +23,9 @@ def parse_sequencer_log(text):
         "term": re.compile(r"term bit=(\d) value=(-?\d+)"),
         "sample": re.compile(r"sample time_ns=([-+\d.eE]+)"),
         "code": re.compile(r"code time_ns=([-+\d.eE]+) value=(\d+)"),
+        "result": re.compile(r"result time_ns=([-+\d.eE]+) slot=(O|[5-9]) kind=(power-up|background) value=(\d+)"),
     }
-    result = {"cal_cycles": None, "terms": {}, "samples": [], "codes": []}
+    result = {"cal_cycles": None, "terms": {}, "samples": [], "codes": [], "results": []}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         if not line:
@@ -41,6 +42,8 @@ def parse_sequencer_log(text):
             result["terms"][int(match[1])] = int(match[2])
         elif kind == "sample":
             result["samples"].append(float(match[1]))
+        elif kind == "result":
+            result["results"].append((float(match[1]), match[2], match[3], int(match[4])))
         else:
             code = int(match[2])
             if code > 1023:
@@ -52,6 +55,30 @@ def parse_sequencer_log(text):
     if missing:
         raise MeasureError(f"sequencer.log has no term for bits {missing}")
     return result
+
+
+def background_results(results):
+    """{slot: (power-up result, background result)} of every background slot, in 1/32 LSB.
+
+    results holds (time, slot, kind, value) in log order. The power-up calibration measures the
+    offset and bits 9 to 5 once each, in that order, before any background slot; a slot measured
+    twice in the background is refused.
+    """
+    power_up = [(slot, value) for _, slot, kind, value in results if kind == "power-up"]
+    if [slot for slot, _ in power_up] != ["O", "9", "8", "7", "6", "5"]:
+        raise MeasureError(f"the power-up results are for slots {[slot for slot, _ in power_up]}")
+    first = dict(power_up)
+    last_power_up = max(time for time, _, kind, _ in results if kind == "power-up")
+    found = {}
+    for time, slot, kind, value in results:
+        if kind != "background":
+            continue
+        if time < last_power_up:
+            raise MeasureError("a background slot came before the power-up calibration ended")
+        if slot in found:
+            raise MeasureError(f"slot {slot} was measured twice in the background")
+        found[slot] = (first[slot], value)
+    return found
 
 
 def input_at(schedule, time_ns):

@@ -24,14 +24,18 @@ def parameter_text(values, temperature, seed):
 
 
 def parse_log(text, expected):
-    """Calibration length, terms and codes from a model_bench log of `expected` inputs."""
-    result = {"cal_cycles": None, "terms": {}, "codes": []}
+    """Calibration length, terms, background rounds and codes from a model_bench log of `expected`
+    inputs. background maps a round count to the terms printed after it."""
+    result = {"cal_cycles": None, "terms": {}, "background": {}, "codes": []}
     finished = None
+    rounds = re.compile(r"background rounds=(\d+)" + "".join(rf" e{bit}=(-?\d+)" for bit in measure.TERM_BITS))
     for number, line in enumerate(text.splitlines(), 1):
         if match := re.fullmatch(r"cal_done cycles=(\d+)", line):
             result["cal_cycles"] = int(match[1])
         elif match := re.fullmatch(r"term bit=(\d) value=(-?\d+)", line):
             result["terms"][int(match[1])] = int(match[2])
+        elif match := rounds.fullmatch(line):
+            result["background"][int(match[1])] = dict(zip(measure.TERM_BITS, map(int, match.groups()[1:])))
         elif match := re.fullmatch(r"code value=(\d+)", line):
             result["codes"].append(int(match[1]))
         elif match := re.fullmatch(r"done codes=(\d+)", line):
@@ -50,13 +54,21 @@ def parse_log(text, expected):
 NOISE_MODES = ("all", "none", "calibration", "conversion")
 
 
-def run(folder, parameters, inputs, uncalibrated=False, noise="all", name="model"):
+def run(folder, parameters, inputs, uncalibrated=False, noise="all", name="model", requests=0, rounds=(0, 0),
+        replacement=None):
     """Convert `inputs` (differential volts) after a calibration; parameters is the file's text.
 
-    noise is "all", "none", or the one phase that has it: "calibration" or "conversion".
+    noise is "all", "none", or the one phase that has it: "calibration" (with the background
+    rounds) or "conversion" (the inputs). requests raises bg_req for that many of the first
+    conversions. rounds = (step, count) holds bg_req high for count times step rounds before the
+    inputs and prints the terms after each step. replacement, a parameter text, takes the place of
+    parameters once the power-up calibration ends.
     """
     if noise not in NOISE_MODES:
         raise measure.MeasureError(f"noise {noise!r} is not one of {', '.join(NOISE_MODES)}")
+    step, count = rounds
+    if requests < 0 or step < 0 or count < 0 or (count and not step):
+        raise measure.MeasureError(f"requests {requests} and rounds {rounds} do not make a run")
     if not BINARY.exists():
         raise measure.MeasureError(f"{BINARY.relative_to(ROOT)} is missing: run make model first")
     folder = Path(folder)
@@ -64,13 +76,20 @@ def run(folder, parameters, inputs, uncalibrated=False, noise="all", name="model
     (folder / f"{name}.parameters").write_text(parameters)
     (folder / f"{name}.inputs").write_text("".join(f"{volts:.9f}\n" for volts in inputs))
     command = [str(BINARY), f"+parameters={name}.parameters", f"+inputs={name}.inputs", f"+log={name}.log"]
-    command += ["+uncalibrated"] * uncalibrated + [f"+noise={noise}"]
+    command += ["+uncalibrated"] * uncalibrated + [f"+noise={noise}", f"+requests={requests}",
+                                                   f"+round_step={step}", f"+round_count={count}"]
+    if replacement is not None:
+        (folder / f"{name}.replacement").write_text(replacement)
+        command.append(f"+replacement={name}.replacement")
     done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / f"{name}.out").write_text(done.stdout)
     log = folder / f"{name}.log"
     if done.returncode != 0 or not log.exists():
         raise measure.MeasureError(f"the model run failed; see {folder / (name + '.out')}")
-    return parse_log(log.read_text(), len(inputs))
+    result = parse_log(log.read_text(), len(inputs))
+    if sorted(result["background"]) != [step * number for number in range(1, count + 1)]:
+        raise measure.MeasureError(f"the model printed rounds {sorted(result['background'])}, not {count} of {step}")
+    return result
 
 
 def plate_units(values, side):

@@ -11,10 +11,13 @@ xa9 top p9 cdac_c512
 """
 
 DECK = """.param inputs=6
-.param vd1=-0.83
-.param vd2=-0.52
-.param tall=3.15e-06
-.param tlast=3.125e-06
+.param vd1=0.88
+.param vd2=-0.83
+.param tin2=2.0e-06
+.param treq=2.5e-06
+.param tall=3.65e-06
+.param tfirst=2.625e-06
+.param tlast=3.625e-06
 """
 
 
@@ -33,12 +36,13 @@ def test_deck_converts_the_two_code_centres():
     text = known_answer.known_deck(DECK)
     assert ".param inputs=2" in text
     assert ".param vd1=-0.002930" in text and ".param vd2=0.002930" in text
-    assert ".param tall=2.15e-06" in text and "-0.52" not in text
+    assert ".param tall=2.15e-06" in text and "-0.83" not in text
+    assert ".param treq=0" in text and ".param tin2=1.75e-06" in text
 
 
 def test_deck_without_a_parameter_fails():
     with pytest.raises(measure.MeasureError, match="tlast"):
-        known_answer.known_deck(DECK.replace(".param tlast=3.125e-06\n", ""))
+        known_answer.known_deck(DECK.replace(".param tlast=3.625e-06\n", ""))
 
 
 def test_extra_units_take_the_drawn_units_wiring():

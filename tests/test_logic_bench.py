@@ -75,7 +75,7 @@ def test_run_without_counts_fails(monkeypatch, tmp_path, capsys):
 def test_run_that_skips_checks_fails(monkeypatch, tmp_path, capsys):
     fake_runs(monkeypatch, lambda name, listed: f"failures = 0\nunknown_outputs = 0\nchecks = {listed - 1}\n")
     assert logic_bench.main(["--folder", str(tmp_path), "--case", "ideal_array"]) == 1
-    assert "ran 7 of 8 checks" in capsys.readouterr().err
+    assert "ran 8 of 9 checks" in capsys.readouterr().err
 
 
 def test_crashed_run_fails(monkeypatch, tmp_path, capsys):
@@ -86,7 +86,7 @@ def test_crashed_run_fails(monkeypatch, tmp_path, capsys):
 
 # Reference
 def terms_of(**extra):
-    terms, margin = logic_bench.calibrate(logic_bench.array(logic_bench.IDEAL_UNITS, **extra))
+    terms, margin, _ = logic_bench.calibrate(logic_bench.array(logic_bench.IDEAL_UNITS, **extra))
     assert margin > logic_bench.MARGIN
     return [terms[bit] for bit in logic_bench.TERM_BITS]
 
@@ -152,3 +152,45 @@ def test_drawn_units_come_from_the_netlist(tmp_path):
     units = logic_bench.drawn_units({"SIGNOFF_NETLIST": str(cells)})
     assert units["ps"] == 15 and units["p9"] == 512
     assert logic_bench.drawn_units({}) is logic_bench.IDEAL_UNITS
+
+
+# Background arithmetic of the sequencer
+def test_word_update_known_answers():
+    assert logic_bench.averaged(16 * 512, 514) == 16 * 512 + 2
+    assert logic_bench.averaged(16 * 512, 510) == 16 * 512 - 2
+    # (16 X - W) / 16 rounded half up: +0.5 goes up, -0.5 goes up to 0
+    assert logic_bench.averaged(100, 7) == 101
+    assert logic_bench.averaged(120, 7) == 120
+    assert logic_bench.averaged(16 * 512, 512) == 16 * 512
+
+
+def test_words_settle_on_a_changed_result():
+    word = 16 * 500
+    for _ in range(200):
+        word = logic_bench.averaged(word, 530)
+    assert abs(word - 16 * 530) <= 8
+    word = 16 * 530
+    for _ in range(200):
+        word = logic_bench.averaged(word, 500)
+    assert abs(word - 16 * 500) <= 8
+
+
+def test_recomputed_terms_equal_the_power_up_terms():
+    draw = np.random.default_rng(5)
+    for _ in range(2000):
+        results = [512] + list(512 + draw.integers(-60, 60, 5))
+        terms = {}
+        for slot, bit in enumerate(logic_bench.TERM_BITS, 1):
+            terms[bit] = logic_bench.error_term(results[0] - results[slot], sum(terms.values()))
+        assert logic_bench.recomputed_terms([16 * result for result in results]) == terms
+
+
+def test_recomputed_terms_of_a_known_residue():
+    # R_9 = 32 gives E_9 = 16, and each lower term takes back half of the sum above it
+    words = [16 * 512, 16 * 480] + [16 * 512] * 4
+    assert logic_bench.recomputed_terms(words) == {9: 16, 8: -8, 7: -4, 6: -2, 5: -1}
+    words = [16 * 512, 16 * 544] + [16 * 512] * 4
+    assert logic_bench.recomputed_terms(words) == {9: -16, 8: 8, 7: 4, 6: 2, 5: 1}
+    # a fraction of the words is carried to the end: R_9 = 1/16 alone rounds to 0, 24/16 to 1
+    assert logic_bench.recomputed_terms([1] + [0] * 5)[9] == 0
+    assert logic_bench.recomputed_terms([24] + [0] * 5)[9] == 1

@@ -110,14 +110,70 @@ def test_supply_current_sign_and_scale():
         measure.mean_current_ua(measure.ngspice_measures("meas tran idda_avg avg i(vdda) failed!\n"), "idda_avg")
 
 
+DECK_PARAMETERS = """.param tclk=20.833333n
+.param tin1=1.5e-06
+.param tin2=2.0e-06
+.param tin3=2.5e-06
+.param treq=2.2u
+.param vd1=-0.83
+.param vd2=0.5
+.param vd3=0.7
+.param inputs=3
+"""
+
+
 def test_deck_parameters_read_spice_suffixes():
-    found = spice.deck_parameters(".param tconv=250n\n.param tin0=1.5e-06\n.param vd1=-0.83\n.param vd2=0.5\n.param inputs=2\n")
-    assert found["tconv"] == pytest.approx(250e-9)
-    assert found["tin0"] == pytest.approx(1.5e-6)
+    found = spice.deck_parameters(DECK_PARAMETERS)
+    assert found["tclk"] == pytest.approx(20.833333e-9)
+    assert found["treq"] == pytest.approx(2.2e-6)
     assert found["vd1"] == pytest.approx(-0.83)
-    assert converter.schedule(found) == [(pytest.approx(1500.0), -0.83), (pytest.approx(1750.0), 0.5)]
+    assert converter.schedule(found) == [(pytest.approx(1500.0), -0.83), (pytest.approx(2000.0), 0.5),
+                                         (pytest.approx(2500.0), 0.7)]
     with pytest.raises(measure.MeasureError, match="no parameter"):
         converter.schedule({"inputs": 1.0})
+    with pytest.raises(measure.MeasureError, match="out of order"):
+        converter.schedule(found | {"tin2": 1.4e-6})
+
+
+def test_requests_count_the_conversions_that_end_before_treq():
+    found = spice.deck_parameters(DECK_PARAMETERS)
+    # conversion slots end 18 cycles (375 ns) after their inputs: at 1875, 2375 and 2875 ns
+    assert converter.requests(found) == 1
+    assert converter.requests(found | {"treq": 2.5e-6}) == 2
+    assert converter.requests(found | {"treq": 0.0}) == 0
+    assert converter.requests(found | {"treq": 3.0e-6}) == 3
+    with pytest.raises(measure.MeasureError, match="no parameter"):
+        converter.requests({"inputs": 1.0, "tin1": 1e-6, "vd1": 0.1, "tclk": 2e-8})
+
+
+RESULTS = [(100.0, "O", "power-up", 512), (350.0, "9", "power-up", 500), (600.0, "8", "power-up", 520),
+           (850.0, "7", "power-up", 510), (1100.0, "6", "power-up", 512), (1350.0, "5", "power-up", 513)]
+
+
+def test_background_results_pair_each_slot_with_its_power_up_result():
+    results = RESULTS + [(1850.0, "O", "background", 514), (2350.0, "9", "background", 497)]
+    assert measure.background_results(results) == {"O": (512, 514), "9": (500, 497)}
+    assert measure.background_results(RESULTS) == {}
+
+
+@pytest.mark.parametrize("results, message", [
+    (RESULTS[:5], "power-up results are for slots"),
+    (RESULTS[1:] + RESULTS[:1], "power-up results are for slots"),
+    (RESULTS + [(1850.0, "O", "background", 514), (2850.0, "O", "background", 511)], "measured twice"),
+    (RESULTS[:3] + [(700.0, "O", "background", 514)] + RESULTS[3:], "before the power-up calibration ended"),
+])
+def test_background_results_refuse(results, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.background_results(results)
+
+
+def test_sequencer_log_results():
+    text = "cal_done cycles=75\n" + "".join(f"term bit={bit} value=0\n" for bit in (9, 8, 7, 6, 5))
+    text += "result time_ns=100.000 slot=O kind=power-up value=512\nresult time_ns=1850.000 slot=9 kind=background value=497\n"
+    events = measure.parse_sequencer_log(text)
+    assert events["results"] == [(100.0, "O", "power-up", 512), (1850.0, "9", "background", 497)]
+    with pytest.raises(measure.MeasureError, match="not understood"):
+        measure.parse_sequencer_log(text + "result time_ns=1.0 slot=4 kind=background value=1\n")
 
 
 def test_predicted_terms_of_a_heavy_bit9():

@@ -15,6 +15,14 @@ done codes=2
 """
 
 
+def test_log_with_background_rounds():
+    text = LOG.replace("code value=86", "background rounds=16 e9=42 e8=-5 e7=-35 e6=-1 e5=-1\nbackground rounds=32 e9=46 e8=-7 e7=-35 e6=-2 e5=-1\ncode value=86")
+    result = model.parse_log(text, 2)
+    assert result["background"] == {16: {9: 42, 8: -5, 7: -35, 6: -1, 5: -1}, 32: {9: 46, 8: -7, 7: -35, 6: -2, 5: -1}}
+    with pytest.raises(MeasureError, match="not understood"):
+        model.parse_log(text.replace("e6=-2 e5=-1", "e6=-2"), 2)
+
+
 def test_log_with_known_values():
     result = model.parse_log(LOG, 2)
     assert result["cal_cycles"] == 75

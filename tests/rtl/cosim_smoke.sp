@@ -22,11 +22,13 @@ vinn inn 0 {0.5-vd/2}
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-ain [dec rstn clk] [dec_d rstn_d clk_d] to_digital
-aseq [dec_d rstn_d clk_d]
+vbgreq bgreq 0 0
+ain [bgreq dec rstn clk] [bgreq_d dec_d rstn_d clk_d] to_digital
+aseq [bgreq_d dec_d rstn_d clk_d]
 + [rst_d smp_d dp13_d dp12_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d
 + dp1_d dp0_d dn13_d dn12_d dn11_d dn10_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d
-+ dn1_d dn0_d c4_d c3_d c2_d c1_d c0_d cal_done_d valid_d code9_d code8_d code7_d
++ dn1_d dn0_d c4_d c3_d c2_d c1_d c0_d result9_d result8_d result7_d result6_d result5_d
++ result4_d result3_d result2_d result1_d result0_d cal_done_d valid_d code9_d code8_d code7_d
 + code6_d code5_d code4_d code3_d code2_d code1_d code0_d term49 term48 term47 term46 term45
 + term44 term43 term42 term41 term40 term39 term38 term37 term36 term35 term34 term33
 + term32 term31 term30 term29 term28 term27 term26 term25 term24 term23 term22 term21
