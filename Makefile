@@ -7,7 +7,7 @@ DRC := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 LVS := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 BUILD := build
 
-.PHONY: all test signoff unit-check layout array-check
+.PHONY: all test signoff unit-check layout layout-bootstrap array-check
 
 all: build
 
@@ -32,6 +32,12 @@ layout:
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl > magic.log 2>&1
 	test -s $(BUILD)/layout/cdac.gds
+
+# One bootstrap, written to build/layout/bootstrap.gds
+layout-bootstrap:
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bootstrap.tcl > bootstrap.log 2>&1
+	test -s $(BUILD)/layout/bootstrap.gds
 
 # The capacitor array alone through the kit's DRC and LVS
 array-check:

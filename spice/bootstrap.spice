@@ -39,13 +39,4 @@ xgateoff gate phi vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2
 xclamp vg vdda clamp vssa sg13_lv_nmos w=2u l=0.4u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; wide, long L for a low VT
 xoff clamp smpb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; weak on purpose
 xlift clamp smpb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u ; only holds a node
-
-* wiring
-xwiretop top vssa cparasitic c=2f
-xwirebottom bottom vssa cparasitic c=2f
-xwirevg vg vssa cparasitic c=3f
-xwiregate gate vssa cparasitic c=1f
-xwiresmpb smpb vssa cparasitic c=1f
-xwirephi phi vssa cparasitic c=1f
-xwirelate late vssa cparasitic c=1f
 .ends bootstrap
