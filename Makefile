@@ -33,6 +33,13 @@ layout:
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl > magic.log 2>&1
 	test -s $(BUILD)/layout/cdac.gds
 
+# The comparator, written to build/layout/comparator.gds
+.PHONY: layout-comparator
+layout-comparator:
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl > comparator.log 2>&1
+	test -s $(BUILD)/layout/comparator.gds
+
 # The capacitor array alone through the kit's DRC and LVS
 array-check:
 	rm -rf $(BUILD)/array && mkdir -p $(BUILD)/array
@@ -49,7 +56,7 @@ include mk/model.mk
 include mk/flow.mk
 
 .PHONY: build deps converter known-answer step-check
-build: rtl model layout
+build: rtl model layout layout-comparator
 
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt

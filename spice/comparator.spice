@@ -2,7 +2,17 @@
 .subckt comparator vdda vssa vrefp inp inn clk dec
 
 * bias
-XRBIAS vrefp nbias vssa rppd w=0.5u l=52u b=1 ; about 54 kohm, 12 uA at tt from the 1.0 V reference
+* XRBIAS is drawn as eight straight stripes in series, because the bent rppd of the kit's Magic
+* generator fails DRC. At 12.85 um a stripe they give the resistance of the single w=0.5u l=52u b=1
+* device (about 54 kohm, 12 uA at tt from the 1.0 V reference) within 0.01 %, extra heads included.
+XRBIAS1 vrefp rbias1 vssa rppd w=0.5u l=12.85u b=0
+XRBIAS2 rbias1 rbias2 vssa rppd w=0.5u l=12.85u b=0
+XRBIAS3 rbias2 rbias3 vssa rppd w=0.5u l=12.85u b=0
+XRBIAS4 rbias3 rbias4 vssa rppd w=0.5u l=12.85u b=0
+XRBIAS5 rbias4 rbias5 vssa rppd w=0.5u l=12.85u b=0
+XRBIAS6 rbias5 rbias6 vssa rppd w=0.5u l=12.85u b=0
+XRBIAS7 rbias6 rbias7 vssa rppd w=0.5u l=12.85u b=0
+XRBIAS8 rbias7 nbias vssa rppd w=0.5u l=12.85u b=0
 XMNB nbias nbias vssa vssa sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; wide diode, low Vgs leaves most of vrefp across the resistor
 XMNM pbias nbias vssa vssa sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1:1 copy of the diode
 XMPB pbias pbias vdda vdda sg13_lv_pmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; unit of the tail mirror
@@ -11,8 +21,13 @@ XMPB pbias pbias vdda vdda sg13_lv_pmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps
 XMPT tail pbias vdda vdda sg13_lv_pmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u ; 12 units, 150 uA at tt, wide for a small Vdsat
 XMPIP pre_n inp tail tail sg13_lv_pmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u ; weak inversion for gm, noise and tail headroom
 XMPIN pre_p inn tail tail sg13_lv_pmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u ; matched to XMPIP
-XRLP pre_n vssa vssa rppd w=1u l=23u b=0 ; 6 kohm, gain near 5.5 and output common mode near 0.45 V
-XRLN pre_p vssa vssa rppd w=1u l=23u b=0 ; matched to XRLP
+* Each load is split into two stripes in series, so that the pair can be drawn common-centroid. At
+* 11.365 um a stripe they give the 6 kohm of one l=23u stripe (gain near 5.5, output common mode
+* near 0.45 V).
+XRLP1 pre_n rlp_mid vssa rppd w=1u l=11.365u b=0
+XRLP2 rlp_mid vssa vssa rppd w=1u l=11.365u b=0
+XRLN1 pre_p rln_mid vssa rppd w=1u l=11.365u b=0 ; matched to XRLP
+XRLN2 rln_mid vssa vssa rppd w=1u l=11.365u b=0
 XCBW pre_p pre_n cap_cmim w=5.8u l=5.8u ; 50 fF across the outputs limits the noise band to about 200 MHz
 
 * clock input
@@ -48,16 +63,4 @@ XMSBP2 qb q qb_stack vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u p
 XMBN dec qb vssa vssa sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 10 fF of logic input and wire
 XMBP dec qb vdda vdda sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; balanced edges
 
-* wire loads
-XCW1 tail vssa cparasitic c=5f
-XCW2 pre_p vssa cparasitic c=5f
-XCW3 pre_n vssa cparasitic c=5f
-XCW4 latch_tail vssa cparasitic c=3f
-XCW5 xp vssa cparasitic c=3f
-XCW6 xn vssa cparasitic c=3f
-XCW7 latch_p vssa cparasitic c=3f
-XCW8 latch_n vssa cparasitic c=3f
-XCW9 q vssa cparasitic c=2f
-XCW10 qb vssa cparasitic c=2f
-XCW11 clk_latch vssa cparasitic c=2f
 .ends comparator
