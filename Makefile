@@ -7,7 +7,7 @@ DRC := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 LVS := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 BUILD := build
 
-.PHONY: all test signoff unit-check layout layout-bootstrap array-check
+.PHONY: all test signoff unit-check layout array-check
 
 all: build
 
@@ -33,11 +33,12 @@ layout:
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl > magic.log 2>&1
 	test -s $(BUILD)/layout/cdac.gds
 
-# One bootstrap, written to build/layout/bootstrap.gds
-layout-bootstrap:
+# The other drawn blocks, each written to build/layout/BLOCK.gds
+.PHONY: layout-bootstrap layout-comparator
+layout-bootstrap layout-comparator: layout-%:
 	mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bootstrap.tcl > bootstrap.log 2>&1
-	test -s $(BUILD)/layout/bootstrap.gds
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
+	test -s $(BUILD)/layout/$*.gds
 
 # The capacitor array alone through the kit's DRC and LVS
 array-check:
@@ -55,7 +56,7 @@ include mk/model.mk
 include mk/flow.mk
 
 .PHONY: build deps converter known-answer step-check
-build: rtl model layout
+build: rtl model layout layout-bootstrap layout-comparator
 
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
