@@ -7,7 +7,7 @@ DRC := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 LVS := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 BUILD := build
 
-.PHONY: all test signoff unit-check layout array-check
+.PHONY: all test signoff unit-check layout layout-caldac array-check
 
 all: build
 
@@ -33,6 +33,12 @@ layout:
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl > magic.log 2>&1
 	test -s $(BUILD)/layout/cdac.gds
 
+# The calibration DAC, written to build/layout/caldac.gds
+layout-caldac:
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/caldac.tcl > caldac.log 2>&1
+	test -s $(BUILD)/layout/caldac.gds
+
 # The capacitor array alone through the kit's DRC and LVS
 array-check:
 	rm -rf $(BUILD)/array && mkdir -p $(BUILD)/array
@@ -49,7 +55,7 @@ include mk/model.mk
 include mk/flow.mk
 
 .PHONY: build deps converter known-answer step-check
-build: rtl model layout
+build: rtl model layout layout-caldac
 
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt

@@ -40,21 +40,17 @@ xa vdda vssa a out sb s caldac_tg
 xb vdda vssa b out s sb caldac_tg
 .ends caldac_mux
 
-* selector trees, two halves and a 2:1 selector on the top control, 1 fF of wire on each half
+* selector trees, two halves and a 2:1 selector on the top control
 .subckt caldac_sel4 vdda vssa i0 i1 i2 i3 s0 s0b s1 s1b out
 xlo vdda vssa i0 i1 s0 s0b lo caldac_mux
 xhi vdda vssa i2 i3 s0 s0b hi caldac_mux
 xsel vdda vssa lo hi s1 s1b out caldac_mux
-xwlo lo vssa cparasitic c=1f
-xwhi hi vssa cparasitic c=1f
 .ends caldac_sel4
 
 .subckt caldac_sel8 vdda vssa i0 i1 i2 i3 i4 i5 i6 i7 s0 s0b s1 s1b s2 s2b out
 xlo vdda vssa i0 i1 i2 i3 s0 s0b s1 s1b lo caldac_sel4
 xhi vdda vssa i4 i5 i6 i7 s0 s0b s1 s1b hi caldac_sel4
 xsel vdda vssa lo hi s2 s2b out caldac_mux
-xwlo lo vssa cparasitic c=1f
-xwhi hi vssa cparasitic c=1f
 .ends caldac_sel8
 
 .subckt caldac_sel16 vdda vssa i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15
@@ -62,8 +58,6 @@ xwhi hi vssa cparasitic c=1f
 xlo vdda vssa i0 i1 i2 i3 i4 i5 i6 i7 s0 s0b s1 s1b s2 s2b lo caldac_sel8
 xhi vdda vssa i8 i9 i10 i11 i12 i13 i14 i15 s0 s0b s1 s1b s2 s2b hi caldac_sel8
 xsel vdda vssa lo hi s3 s3b out caldac_mux
-xwlo lo vssa cparasitic c=1f
-xwhi hi vssa cparasitic c=1f
 .ends caldac_sel16
 
 .subckt caldac_sel32 vdda vssa i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15
@@ -74,13 +68,13 @@ xlo vdda vssa i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15
 xhi vdda vssa i16 i17 i18 i19 i20 i21 i22 i23 i24 i25 i26 i27 i28 i29 i30 i31
 + s0 s0b s1 s1b s2 s2b s3 s3b hi caldac_sel16
 xsel vdda vssa lo hi s4 s4b out caldac_mux
-xwlo lo vssa cparasitic c=1f
-xwhi hi vssa cparasitic c=1f
 .ends caldac_sel32
 
 .subckt caldac vdda vssa vrefp vrefn c4 c3 c2 c1 c0 calp caln
 
 * resistor string, t0 is vrefn and t32 is vrefp
+* The drawn string has one more segment at each end with both ends on the reference beside it.
+* LVS drops them as shorted devices, so they are not listed here.
 xs0 vssa vrefn t1 t2 t3 t4 caldac_seg4
 xs1 vssa t4 t5 t6 t7 t8 caldac_seg4
 xs2 vssa t8 t9 t10 t11 t12 caldac_seg4
