@@ -106,13 +106,11 @@ proc place {cell x y {flip 0}} {
     }
 }
 
-# Channel of control lines on Metal4, one per buffered control
-# Each control and its complement switch at once in opposite directions, so the lines and the
-# tracks of a pair keep well apart to keep their coupling from counting twice.
+# Channel of control lines on Metal4, the true controls first and then their complements
 set line_x {}
 for {set bit 0} {$bit < $levels} {incr bit} {
-    dict set line_x c${bit}t [expr {-2.8 - 2 * $bit * $line_pitch}]
-    dict set line_x c${bit}b [expr {-2.8 - (2 * $bit + 1) * $line_pitch}]
+    dict set line_x c${bit}t [expr {-2.8 - $bit * $line_pitch}]
+    dict set line_x c${bit}b [expr {-2.8 - ($levels + $bit) * $line_pitch}]
 }
 proc reach {net y} {
     global span
@@ -124,10 +122,14 @@ proc reach {net y} {
     }
 }
 
-# Track on Metal3 from the control line of its net to x_end
-proc track {net y x_end} {
+# Track on Metal2 or Metal3 from the control line of its net to x_end
+proc track {net layer y x_end} {
     set x [dict get $::line_x $net]
-    rect m3 [expr {min($x, $x_end) - 0.15}] [expr {$y - 0.1}] [expr {max($x, $x_end) + 0.15}] [expr {$y + 0.1}]
+    rect $layer [expr {min($x, $x_end) - 0.15}] [expr {$y - 0.1}] [expr {max($x, $x_end) + 0.15}] [expr {$y + 0.1}]
+    if {$layer eq "m2"} {
+        cut via2 $x $y
+        rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
     cut via3 $x $y
     reach $net $y
 }
@@ -143,9 +145,13 @@ proc tap {kind y x1 x2 rail} {
 }
 
 # Selector rows
-# A row holds one tree level: NMOS on the string side, PMOS beyond them, the gate tracks outside
-# both. u runs from the string outwards. Each switch has its input on the string side of its
-# mux's output, so the two outputs of a mux face each other across the strap.
+# A row holds one tree level: NMOS on the string side, PMOS beyond them. u runs from the string
+# outwards. Each switch has its input on the string side of its mux's output, so the two outputs
+# of a mux face each other across the strap. The even switch of a mux has its NMOS gate on sb and
+# its PMOS gate on s, the odd one the reverse, so the odd NMOS and the even PMOS are drawn
+# flipped with their gate contacts in the gap between them. Every gate on s then meets one
+# Metal2 track in that gap and every gate on sb one of two Metal3 tracks outside, so s and sb,
+# which always switch in opposite directions, never run side by side.
 proc ypos {tree level u} {
     set sign [expr {$tree eq "p" ? -1 : 1}]
     expr {$sign * ($::first + $level * $::rowpitch + $u)}
@@ -161,7 +167,6 @@ proc row {tree level inputs} {
         set s c${level}b
         set sb c${level}t
     }
-    set tracks [dict create $s,n -1.15 $sb,n -2.1 $s,p [expr {$gap + 1.15}] $sb,p [expr {$gap + 2.1}]]
     set x_end 0
 
     set outputs {}
@@ -169,45 +174,64 @@ proc row {tree level inputs} {
     foreach x_in $inputs {
         set side [expr {$i % 2 ? -1 : 1}]
         set xc [expr {$x_in + 0.39 * $side}]
-        set x_end [expr {max($x_end, $xc)}]
-        place $switch_n $xc [ypos $tree $level 0] $flip
-        place $switch_p $xc [ypos $tree $level $gap] $flip
+        set x_end [expr {max($x_end, $xc + 0.16)}]
+        if {$i % 2} {
+            place $switch_n $xc [ypos $tree $level 0.19] [expr {!$flip}]
+            place $switch_p $xc [ypos $tree $level $gap] $flip
 
-        # gates up to their tracks, NMOS on sb for the even input
-        set n_net [expr {$i % 2 ? $s : $sb}]
-        set p_net [expr {$i % 2 ? $sb : $s}]
-        set u [dict get $tracks $n_net,n]
-        rect m2 [expr {$xc - 0.13}] [ypos $tree $level -0.55] [expr {$xc + 0.13}] [ypos $tree $level [expr {$u - 0.15}]]
-        cut via2 $xc [ypos $tree $level $u]
-        set u [dict get $tracks $p_net,p]
-        cut via1 $xc [ypos $tree $level [expr {$gap + 0.625}]]
-        rect m2 [expr {$xc - 0.13}] [ypos $tree $level [expr {$gap + 0.5}]] [expr {$xc + 0.13}] [ypos $tree $level [expr {$u + 0.15}]]
-        cut via2 $xc [ypos $tree $level $u]
+            # NMOS gate on the s track, PMOS gate out to sb
+            rect m2 [expr {$xc - 0.13}] [ypos $tree $level 0.7] [expr {$xc + 0.13}] [ypos $tree $level 1.05]
+            cut via1 $xc [ypos $tree $level [expr {$gap + 0.625}]]
+            rect m2 [expr {$xc - 0.13}] [ypos $tree $level [expr {$gap + 0.5}]] [expr {$xc + 0.13}] [ypos $tree $level [expr {$gap + 1.3}]]
+            cut via2 $xc [ypos $tree $level [expr {$gap + 1.15}]]
+        } else {
+            place $switch_n $xc [ypos $tree $level 0] $flip
+            place $switch_p $xc [ypos $tree $level [expr {$gap - 0.19}]] [expr {!$flip}]
 
-        # input and output, each joining NMOS and PMOS
-        foreach direction [list [expr {-$side}] $side] {
-            rect m2 [expr {$xc + 0.24 * $direction}] [ypos $tree $level 0.1] [expr {$xc + 0.49 * $direction}] [ypos $tree $level [expr {$gap - 0.1}]]
+            # NMOS gate out to sb, PMOS gate on the s track
+            rect m2 [expr {$xc - 0.13}] [ypos $tree $level -0.55] [expr {$xc + 0.13}] [ypos $tree $level -1.3]
+            cut via2 $xc [ypos $tree $level -1.15]
+            cut via1 $xc [ypos $tree $level [expr {$gap - 0.815}]]
+            rect m2 [expr {$xc - 0.16}] [ypos $tree $level 0.95] [expr {$xc + 0.16}] [ypos $tree $level [expr {$gap - 0.7}]]
         }
-        foreach layer {via2 via3} { cut $layer $x_in [ypos $tree $level 0.095] }
-        rect m3 [expr {$x_in - 0.1}] [ypos $tree $level -0.28] [expr {$x_in + 0.1}] [ypos $tree $level 0.47]
-        set x_out [expr {$xc + 0.39 * $side}]
-        cut via2 $x_out [ypos $tree $level 1.0]
-        lappend outputs $x_out
+
+        # input and output on Metal3, each joining NMOS and PMOS
+        foreach direction [list [expr {-$side}] $side] {
+            rect m3 [expr {$xc + 0.24 * $direction}] [ypos $tree $level -0.055] [expr {$xc + 0.49 * $direction}] [ypos $tree $level [expr {$gap + 0.055}]]
+            cut via2 [expr {$xc + 0.39 * $direction}] [ypos $tree $level 0.095]
+            cut via2 [expr {$xc + 0.34 * $direction}] [ypos $tree $level [expr {$gap - 0.095}]]
+        }
+        cut via3 $x_in [ypos $tree $level 0.095]
+        lappend outputs [expr {$xc + 0.39 * $side}]
         incr i
     }
 
     # straps between the outputs of each mux, and the next level's inputs down from them
+    # Above the first level the straps run on Metal5, away from the tracks, whose edges would
+    # otherwise kick the outputs through their long straps. The first level's are too short
+    # for the vias at their ends and stay on Metal3.
     set nodes {}
     foreach {a b} $outputs {x_a x_b} $inputs {
-        rect m3 [expr {$a - 0.15}] [ypos $tree $level 0.9] [expr {$b + 0.15}] [ypos $tree $level 1.1]
+        set y [ypos $tree $level 1.0]
         set x [expr {($x_a + $x_b) / 2.0}]
-        cut via3 $x [ypos $tree $level 1.0]
+        if {$level == 0} {
+            rect m3 $a [expr {$y - 0.1}] $b [expr {$y + 0.1}]
+            cut via3 $x $y
+        } else {
+            foreach end [list $a $b] {
+                rect m4 [expr {$end - 0.15}] [expr {$y - 0.25}] [expr {$end + 0.15}] [expr {$y + 0.25}]
+                cut via3 $end $y
+                cut via4 $end $y
+            }
+            rect m5 [expr {$a - 0.15}] [expr {$y - 0.1}] [expr {$b + 0.15}] [expr {$y + 0.1}]
+            cut via4 $x $y
+        }
         lappend nodes $x
     }
 
-    dict for {key u} $tracks {
-        track [lindex [split $key ,] 0] [ypos $tree $level $u] $x_end
-    }
+    track $sb m3 [ypos $tree $level -1.15] $x_end
+    track $s m2 [ypos $tree $level 1.0] $x_end
+    track $sb m3 [ypos $tree $level [expr {$gap + 1.15}]] $x_end
 
     # taps and the PMOS well
     tap p [ypos $tree $level -2.1] $::x_left_tap $::x_right_tap $::x_vssa
@@ -311,13 +335,13 @@ for {set bit 0} {$bit < $levels} {incr bit} {
     set yb [expr {$yg + 0.6}]
     cut via2 $xm $yg
     rect m3 [expr {$xm - 0.1}] [expr {$yg - 0.15}] [expr {$xm + 0.1}] [expr {$yb + 0.1}]
-    track c${bit}b $yb $xm
+    track c${bit}b m3 $yb $xm
     set xt [expr {$x2 + 0.255}]
     set yt [expr {$yg - 0.6}]
     rect m2 [expr {$xt - 0.1}] [expr {$yg - 0.375}] [expr {$xt + 0.1}] [expr {$yg + 0.375}]
     cut via2 $xt $yg
     rect m3 [expr {$xt - 0.1}] [expr {$yt - 0.1}] [expr {$xt + 0.1}] [expr {$yg + 0.15}]
-    track c${bit}t $yt $xt
+    track c${bit}t m3 $yt $xt
 
     tap p [expr {$y - 1.35}] [expr {$x1 - 1.1}] [expr {$x2 + 0.6}] $x_vssa
     tap n [expr {$y + 3.85}] [expr {$x1 - 1.1}] [expr {$x2 + 0.6}] $x_vdda
