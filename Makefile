@@ -34,8 +34,8 @@ layout:
 	test -s $(BUILD)/layout/cdac.gds
 
 # The other drawn blocks, each written to build/layout/BLOCK.gds
-.PHONY: layout-bootstrap layout-comparator
-layout-bootstrap layout-comparator: layout-%:
+.PHONY: layout-bootstrap layout-caldac layout-comparator
+layout-bootstrap layout-caldac layout-comparator: layout-%:
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
 	test -s $(BUILD)/layout/$*.gds
@@ -56,7 +56,7 @@ include mk/model.mk
 include mk/flow.mk
 
 .PHONY: build deps converter known-answer step-check
-build: rtl model layout layout-bootstrap layout-comparator
+build: rtl model layout layout-bootstrap layout-caldac layout-comparator
 
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
