@@ -1,4 +1,4 @@
-# Capacitor array of one cdac side: 33 columns of 32 units inside one ring of dummy units
+# Capacitor array of one cdac side: 33 columns of 32 units among dummy units on vssa
 # Run from the output folder: magic -dnull -noconsole -rcfile <kit magicrc> cdac_array.tcl
 
 # Sites are 3.6 um apart so that TopMetal1 columns 1.9 um wide keep TM1.b (1.64 um) and take a
@@ -25,13 +25,12 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # Floor plan
-# site(column,row) is a plate net, "ring" for a dummy unit or "spare" for a plate without a MIM.
-# Rows 1, 18 and 35 are spare. The top plate's TopMetal1 runs on over every spare site, so every
-# unit sees the same top plate wiring around it as its neighbours do, and row 18 carries the
-# TopMetal2 bus.
+# site(column,row) is a plate net, or "dummy" for a unit with both plates on vssa. The ring is two
+# rows deep at the top and bottom, row 18 is a dummy row under the top plate's TopMetal2 bus, and
+# the dummy sites of the middle columns adjoin these. Every live unit has a MIM on all four sides.
 for {set i 0} {$i <= $last_column} {incr i} {
     for {set j 0} {$j <= $last_row} {incr j} {
-        set site($i,$j) [expr {$i == 0 || $i == $last_column || $j == 0 || $j == $last_row ? "ring" : "spare"}]
+        set site($i,$j) dummy
     }
 }
 set rows {}
@@ -47,30 +46,36 @@ foreach {distance net} {2 p9 3 p8 4 p9 5 p7 6 p9 7 p8 8 p9 9 p6 10 p9 11 p8 12 p
     }
 }
 
-# The three middle columns hold the other 83 units and 13 more spare sites.
-# Beside the centre: quads mirrored in both axes, from the middle row outwards
+# The three middle columns hold the other 83 units, listed outwards from the middle row.
+# A unit at the end of a strip extracts with less top plate wiring than the others, and less next
+# to the ring than next to the dummy row. Bit 5 has one end of each kind in each column, as have
+# the whole columns and the units that its slot swaps it against (p3 to p0, pt, ps). Bit 4 stays
+# out of every slot and takes the other ends. The centre column's upper half is one unit short
+# (p0), so its last site joins the ring.
 set left [expr {$centre - 1}]
 set right [expr {$centre + 1}]
-set row [expr {$middle - 1}]
-foreach net {spare p4 singles p2 p5 p4 p5 p5 p4 p5 p5 p4 p5 p5 p5 spare} {
-    foreach i [list $left $right] {
+set columns [list \
+    $left {dummy p4 singles p2 p5 p4 p5 p5 p4 p5 p5 p4 p5 p5 p5 dummy} \
+          {dummy p5 singles p2 p5 p4 p5 p5 p4 p5 p5 p4 p5 p5 p4 dummy} \
+    $centre {dummy ps p1 p0 ps p3 ps ps p3 ps ps p3 ps ps p3 dummy} \
+            {dummy ps p1 ps p3 ps ps p3 ps ps p3 ps ps p3 dummy dummy} \
+    $right {dummy p4 singles p2 p5 p4 p5 p5 p4 p5 p5 p4 p5 p5 p5 dummy} \
+           {dummy p5 singles p2 p5 p4 p5 p5 p4 p5 p5 p4 p5 p5 p4 dummy}]
+foreach {i lower upper} $columns {
+    set row [expr {$middle - 1}]
+    foreach net $lower {
         set site($i,$row) $net
-        set site($i,[expr {2 * $middle - $row}]) $net
+        incr row -1
     }
-    incr row -1
+    set row [expr {$middle + 1}]
+    foreach net $upper {
+        set site($i,$row) $net
+        incr row
+    }
 }
 foreach {i j net} [list $left 15 pt $left 21 cal $right 15 pqa $right 21 pqb] {
     set site($i,$j) $net
 }
-
-# Centre column: pairs mirrored about the middle row, and p0
-set row [expr {$middle - 1}]
-foreach net {spare ps p1 p0 ps p3 ps ps p3 ps ps p3 ps ps p3 spare} {
-    set site($centre,$row) $net
-    set site($centre,[expr {2 * $middle - $row}]) $net
-    incr row -1
-}
-set site($centre,[expr {$middle + 4}]) spare
 
 # Track offsets under a plate (Metal2, 0.41 um pitch), per column and net
 set slots {-1.025 -0.615 -0.205 0.205 0.615 1.025}
@@ -91,6 +96,8 @@ foreach {i net slot} [list $left pt 3 $left cal 4 $right pqa 2 $right pqb 1] {
 }
 
 # Unit cell from the kit's generator, centred on its own origin
+# Start from empty cells, not from copies that an earlier run left in the folder
+file delete -force cdac_unit.mag cdac_array.mag
 load cdac_unit -silent
 box 0 0 0 0
 magic::gencell sg13g2::cap_cmim unit {*}$unit
@@ -101,12 +108,8 @@ for {set i 0} {$i <= $last_column} {incr i} {
     for {set j 0} {$j <= $last_row} {incr j} {
         set x [expr {$i * $pitch}]
         set y [expr {$j * $pitch}]
-        if {$site($i,$j) eq "spare"} {
-            rect m5 [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
-        } else {
-            box values 0 0 0 0
-            getcell $unitcell child 0 0 parent [um $x]um [um $y]um
-        }
+        box values 0 0 0 0
+        getcell $unitcell child 0 0 parent [um $x]um [um $y]um
     }
 }
 
@@ -120,7 +123,7 @@ for {set j 0} {$j < $last_row} {incr j} {
 
 # Plate contacts
 # Every plate goes down through Metal4 to a Metal3 bar across its site, drawn alike in every live
-# site so that every unit extracts alike, and from there to its own Metal2 track. A ring or spare
+# site so that every unit extracts alike, and from there to its own Metal2 track. A dummy
 # plate goes to the next shield line instead (up from the bottom row, down elsewhere).
 proc contact {x y {shield 0} {track 0} {middle 0}} {
     rect m4 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.55}]
@@ -141,7 +144,7 @@ for {set i 0} {$i <= $last_column} {incr i} {
         set x [expr {$i * $pitch}]
         set y [expr {$j * $pitch}]
         set net $site($i,$j)
-        if {$net eq "ring" || $net eq "spare"} {
+        if {$net eq "dummy"} {
             contact $x $y [expr {$j == 0 ? 1 : -1}]
         } else {
             set via [expr {$x + ($i < $centre ? -0.205 : 0.205)}]
@@ -151,17 +154,35 @@ for {set i 0} {$i <= $last_column} {incr i} {
     }
 }
 
-# TopMetal1: the top plate over every inner column, the ring's own around them
-for {set i 1} {$i < $last_column} {incr i} {
+# TopMetal1
+# The top plate runs along each column's live sites. The dummies' TopMetal1 is one piece on vssa,
+# 1.7 um clear of the top plate's (TM1.b).
+proc live {i j} {
+    expr {$j >= 0 && $j <= $::last_row && $::site($i,$j) ne "dummy"}
+}
+for {set i 0} {$i <= $last_column} {incr i} {
     set x [expr {$i * $pitch}]
-    rect m6 [expr {$x - 0.95}] [expr {$pitch - 0.95}] [expr {$x + 0.95}] [expr {($last_row - 1) * $pitch + 0.95}]
+    set first 0
+    for {set j 1} {$j <= $last_row + 1} {incr j} {
+        if {$j <= $last_row && [live $i $j] == [live $i $first]} continue
+        rect m6 [expr {$x - 0.95}] [expr {$first * $pitch - 0.95}] [expr {$x + 0.95}] [expr {($j - 1) * $pitch + 0.95}]
+        if {[live $i $first]} { lappend strips($i) [list $first [expr {$j - 1}]] }
+        set first $j
+    }
+}
+for {set i 0} {$i < $last_column} {incr i} {
+    set x [expr {$i * $pitch}]
+    for {set j 0} {$j <= $last_row} {incr j} {
+        set y [expr {$j * $pitch}]
+        if {[live $i $j] || [live [expr {$i + 1}] $j]} continue
+        rect m6 [expr {$x + 0.95}] [expr {$y - 0.95}] [expr {$x + $pitch - 0.95}] [expr {$y + 0.95}]
+        if {$j < $last_row && ![live $i [expr {$j + 1}]] && ![live [expr {$i + 1}] [expr {$j + 1}]]} {
+            rect m6 [expr {$x + 0.95}] [expr {$y + 0.95}] [expr {$x + $pitch - 0.95}] [expr {$y + $pitch - 0.95}]
+        }
+    }
 }
 set xend [expr {$last_column * $pitch}]
 set yend [expr {$last_row * $pitch}]
-rect m6 -0.95 -0.95 [expr {$xend + 0.95}] 0.95
-rect m6 -0.95 [expr {$yend - 0.95}] [expr {$xend + 0.95}] [expr {$yend + 0.95}]
-rect m6 -0.95 -0.95 0.95 [expr {$yend + 0.95}]
-rect m6 [expr {$xend - 0.95}] -0.95 [expr {$xend + 0.95}] [expr {$yend + 0.95}]
 
 # Ring plates joined in Metal5, each link with a TopVia1 to the ring's TopMetal1
 proc link {x1 y1 x2 y2} {
@@ -183,15 +204,32 @@ for {set j 0} {$j < $last_row} {incr j} {
     }
 }
 
-# Top plate: a TopVia2 on every column in the middle row, and a TopMetal2 bus that leaves past the
-# right side of the ring
-set ygap [expr {$middle * $pitch}]
-for {set i 1} {$i < $last_column} {incr i} {
-    set x [expr {$i * $pitch}]
-    rect via6 [expr {$x - 0.95}] [expr {$ygap - 0.95}] [expr {$x + 0.95}] [expr {$ygap + 0.95}]
-}
+# Top plate
+# Each half column takes a TopVia2 at its end next to the dummy row, and a TopMetal2 bus over rows
+# 17 to 19 collects them and leaves past the right side of the ring. The middle columns end one row
+# further out, so the bus widens over them.
+set ybus1 [expr {($middle - 1) * $pitch - 1.0}]
+set ybus2 [expr {($middle + 1) * $pitch + 1.0}]
 set xtop [expr {$xend + $pitch}]
-rect m7 [expr {$pitch - 1.0}] [expr {$ygap - 1.0}] [expr {$xtop + 1.0}] [expr {$ygap + 1.0}]
+rect m7 0.8 $ybus1 [expr {$xtop + 1.0}] $ybus2
+foreach i [lsort -integer [array names strips]] {
+    set x [expr {$i * $pitch}]
+    foreach strip $strips($i) {
+        lassign $strip first last
+        set j [expr {$last < $middle ? $last : $first}]
+        set y [expr {$j * $pitch}]
+        rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+        rect m7 [expr {$x - 1.0}] [expr {min($y - 1.0, $ybus1)}] [expr {$x + 1.0}] [expr {max($y + 1.0, $ybus2)}]
+    }
+}
+rect m7 [expr {$left * $pitch}] [expr {($middle - 2) * $pitch - 1.0}] [expr {$right * $pitch}] [expr {($middle + 2) * $pitch + 1.0}]
+
+# Top plate over the gaps beside the ring
+# An edge column sees vssa TopMetal1 on its ring side, which left bit 9 about 0.26 unit light. A
+# TopMetal2 strip over each of these gaps gives the edge columns top plate metal on both sides.
+foreach x [list 1.8 [expr {$xend - 1.8}]] {
+    rect m7 [expr {$x - 1.0}] [expr {2 * $pitch - 1.0}] [expr {$x + 1.0}] [expr {($last_row - 2) * $pitch + 1.0}]
+}
 
 # Plate buses below the ring
 # Each net with more than one column gets a Metal3 bus; one of its tracks, or its only track,
@@ -224,7 +262,7 @@ foreach net [array names ybus] {
 }
 
 # Top plate down to Metal3 at the bottom right
-rect m7 [expr {$xtop - 1.0}] [expr {$bottom + 4.0}] [expr {$xtop + 1.0}] $ygap
+rect m7 [expr {$xtop - 1.0}] [expr {$bottom + 4.0}] [expr {$xtop + 1.0}] $ybus1
 rect via6 [expr {$xtop - 0.95}] [expr {$bottom + 4.05}] [expr {$xtop + 0.95}] [expr {$bottom + 5.95}]
 rect m6 [expr {$xtop - 0.95}] [expr {$bottom + 1.3}] [expr {$xtop + 0.95}] [expr {$bottom + 5.95}]
 rect m5 [expr {$xtop - 0.5}] [expr {$bottom + 0.6}] [expr {$xtop + 0.5}] [expr {$bottom + 2.5}]
