@@ -79,10 +79,13 @@ step-check: deps rtl
 crossings: deps rtl
 	python3 -m slical.crossings
 
-# Picture of the drawn cdac for the README (doc/figures/cdac_layout.png)
+# Pictures of the drawn blocks for the README and the datasheet (doc/figures/BLOCK_layout.png)
 .PHONY: layout-plot
-layout-plot: layout
+layout-plot: layout layout-bootstrap layout-caldac layout-comparator
 	$(PYTHON_EXE) slical/layout_plot.py $(BUILD)/layout/cdac.gds doc/figures/cdac_layout.png
+	$(PYTHON_EXE) slical/layout_plot.py $(BUILD)/layout/bootstrap.gds doc/figures/bootstrap_layout.png --width 600 --height 300
+	$(PYTHON_EXE) slical/layout_plot.py $(BUILD)/layout/caldac.gds doc/figures/caldac_layout.png --width 600 --height 510
+	$(PYTHON_EXE) slical/layout_plot.py $(BUILD)/layout/comparator.gds doc/figures/comparator_layout.png --width 400 --height 600
 
 # Datasheet plots from the model runs of the last signoff run (doc/figures)
 .PHONY: plots

@@ -404,3 +404,104 @@ logic bench's held rounds on unchanged results leave every term as it was. Over 
 0 to 1023 range one set in 300,000 differs, where a term saturates at ±511 and the two clip at
 different steps. The recompute and the six word updates take the sequencer from 117 to 205
 flip-flops and from 18,500 to 43,100 µm² of cells (make logic-flow), with 0.74 ns of setup slack left.
+
+Vias lost off the grid
+----------------------
+The first drawings of the bootstrap and the comparator failed LVS with nets split in two (smpb,
+phi and delay1 in the bootstrap, clk_bar and clk_latch in the comparator). Terminal and cut
+centres taken from the middle of the generators' label boxes fell half-way between 5 nm grid
+points, Magic rounded the 0.2 µm cuts to 0.195 µm and wrote no Via1 or Via2 there. Every edge is
+now snapped to the 5 nm grid before it is painted.
+
+Bent bias resistor
+------------------
+The kit's Magic generator draws a bent rppd whose second contact head fails Rppd.a, Rppd.b,
+Rppd.e, pSD.n and Sal.e. The comparator's bias resistor is now eight straight stripes of 12.85 µm
+in series, joined in Metal1, and the schematic follows. The kit's model took the old device with
+one bend as two 52 µm segments, 104 µm in all, and the stripes match it within 0.01 %. Magic
+writes rppd without EXTBlock, so the comparator script adds it through a mask-hint property with
+0.65 µm of margin beyond each head (0.61 µm missed Rppd.d), and the cal DAC script reads a
+one-rectangle EXTBlock cell back into the layout.
+
+Comparator offset from the wiring
+---------------------------------
+On the first drawn comparator the delay bench printed no figure at any corner, because the drawing
+alone gave an offset of -1.78 mV and the -1 mV decision never came. latch_n carried 1.28 fF more
+wiring than latch_p and sat closer to clk_latch. Scratch runs gave about 1.5 mV per fF of load
+difference on the latch outputs and 4 mV per fF of extra clock coupling to one of them. With the q
+and qb risers mirrored, the cross-coupled rows between vssa shields and latch risers of equal
+length, the offset without mismatch is -0.02 mV. The input capacitances first differed by 4.3 fF,
+because the inp bus ran beside the latch's pre_n gates; shields beside both buses and a mirrored
+pre_p track brought the difference to 0.28 fF.
+
+Cal DAC settling on the drawn trees
+-----------------------------------
+The first drawn cal DAC missed caldac_settling at ss_cold (0.0183 LSB) and ss_hot (0.0175 LSB).
+Each control's true and complement tracks ran 0.25 µm apart over about 300 µm and coupled 62 fF,
+which a minimum buffer drives twice because the two always move apart. Spread tracks gave 0.0101
+LSB, and a layout in which s and sb never run side by side gave 0.0088 LSB. Long Metal3 straps of
+the upper tree levels also coupled to their own controls (calp to c4b 1.45 fF); with those straps
+on Metal5 the worst corner is 0.0069 LSB. Fifteen M2.c1 errors in the buffers came from Metal2
+ending flush with its Via1, and 64 M4.b and V4.b errors from strap ends and a riser 0.02 µm apart.
+
+Dummy units in the spare sites
+------------------------------
+The array's spare rows at the ends and across the middle had no MIM, so the dummy ring touched the
+live units only at the left and right. Rows 1 and 35 now belong to the ring and row 18 is a row of
+dummy units with its own TopMetal1 on vssa, joined to the ring. The top plate's TopMetal1 columns
+stop 1.7 µm short of it and reach the TopMetal2 bus through a TopVia2 at each end next to row 18.
+Twelve spare sites of the middle columns lie beside those rows and are covered by the dummy
+TopMetal1; the thirteenth moved from row 22 to row 33, beside the ring. A unit at the end of a
+column strip loses about 46 aF to the top plate next to the ring and 18 aF next to the dummy row,
+which first left bit 5 at -0.039 unit against about 0.019 for its share, so bits 5 and 4 swap two
+sites and bit 5 has one end of each kind in each column (-0.016 unit). Without more, bit 9 was at
+0.256 unit at tt and 0.282 at ff_hot; a 2 µm TopMetal2 strip over the gap between the ring and each
+edge column brings it to 0.0045 unit, for 16.7 fF more on the top plate (172.6 fF in all). The
+first build shorted top to vssa, because Magic reopened the cdac_array.mag that an earlier run had
+left behind and painted over it; the script now deletes its cells before loading them.
+
+Planted faults on drawn blocks
+------------------------------
+With the bootstrap and the cal DAC drawn, the converter simulates their extractions, so the planted
+boost-capacitor and cal DAC faults, which patched only the schematics, would no longer change a
+simulated circuit. Each patch now changes the layout script and the schematic alike (a 1.7 µm
+boost capacitor; vrefp and vrefn swapped at the string's ends and at the trees' end inputs), and
+its fault entry rebuilds that block's layout, so LVS still matches and the row fails.
+
+Bootstrap gate-drive budget
+---------------------------
+The bootstrap's own row holds vg - VIN at the sampling instant, the smallest over VIN = 0, 0.5
+and 1.0 V, to 0.76 V at every corner. The figure comes from the sampling row (0.25 LSB after a
+full-scale step) at its weakest corner, ss_cold, where the side tracking 1.0 V has the least
+overdrive because the switch threshold is highest at -40 C and carries the body effect. Narrowing
+the boost capacitor on the schematic (``signoff sim signoff/slical.toml sampling_track --corner
+ss_cold`` beside bootstrap_track) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - boost capacitor width
+     - vg - VIN
+     - sampled charge error
+   * - 17 µm
+     - 0.881 V
+     - 0.009 LSB
+   * - 12 µm
+     - 0.813 V
+     - 0.035 LSB
+   * - 10 µm
+     - 0.770 V
+     - 0.136 LSB
+   * - 9.4 µm
+     - 0.754 V
+     - 0.239 LSB
+   * - 9 µm
+     - 0.743 V
+     - 0.362 LSB
+
+At 8 µm ss_hot gave 0.26 LSB against 1.18 LSB at ss_cold, which confirms ss_cold as the weakest
+corner. The row just holds at 0.754 V, so the floor is 0.76 V. It is a floor for sampling only:
+the reset residue after a full-scale step needed the 17 µm capacitor (see the crossings note above).
+The bench loads vg with the eleven sampling switches of one cdac side and the vg wiring of the
+extracted cdac typed in (14.05 fF to vin and the sampled plates, 18.26 fF to fixed nodes), which
+must follow any redrawing of the cdac's switch row.

@@ -210,7 +210,7 @@ The landed converter was read again, netlists, benches, RTL, model and layout sc
 stress decks, model runs at the 40 seeds of a CI run and the converter's waveforms at ff_hot. The
 background recalibration that the specification leaves for later was planned and that plan was
 reviewed from the specification and the plan alone. DR-27 to DR-32 belong to the background
-recalibration, which is not built yet.
+recalibration.
 
 .. list-table::
    :header-rows: 1
@@ -257,43 +257,44 @@ recalibration, which is not built yet.
      - blocks the background rows
      - Mean calibrated DNL over the 40 seeds after 32 background rounds at most 0.12 LSB, each read
        on a ramp whose own spread stays below 0.02 LSB.
-     - background_yield (background recalibration, not built yet)
-     - no
+     - background_yield and background_dnl_worst (model_yield, 40 seeds at 1.08 V)
+     - yes
    * - DR-28
      - Temperature moves the model's weights only through effects that every unit shares, so a
        frozen loop matches the terms at both ends of the range.
      - blocks the tracking row
      - The parameters step from -40 C to 85 C together with one extra unit across bit 9 on each
        side; E_9 must move by 16(1 - (15/16)^n) ± 1.
-     - background_tracking (background recalibration, not built yet)
-     - no
+     - background_tracking_16 and background_tracking_32 at every corner
+     - yes
    * - DR-29
      - Raising bg_req for the first two inputs in their old order puts small codes before the
        background slots, while code 1023 into the offset slot kicks 1.55 V.
      - hides a failure
      - Inputs in the order 0.88, -0.83, -0.52, -0.17, 0.22, 0.55 V; reset_residue adds the kick of
        code 1023 into the offset slot.
-     - converter background part; reset_residue (background recalibration, not built yet)
-     - no
+     - background_results (converter, every corner and the three tt seeds); reset_residue's third
+       kick at every corner
+     - yes
    * - DR-30
      - Two background slots add 0.5 µs to each converter run, about 11.6 CPU minutes.
      - costs CI time
      - A 12-minute line for 3.65 µs; CI measured again.
-     - README CPU per corner (background recalibration, not built yet)
-     - no
+     - README, CPU time of the converter at each corner
+     - yes
    * - DR-31
      - Registering the tenth decision on the first edge of the next conversion loses it or takes the
        background search's bit before a background slot.
      - hides a 1 LSB error
      - Each slot's tenth decision is registered on the first edge of the next slot of either kind.
-     - logic bench, conversions before and after a background slot (background recalibration, not
-       built yet)
-     - no
+     - logic bench, case background_slots (codes before and after each background slot from the
+       charge equations)
+     - yes
    * - DR-32
      - Recomputed terms equal the power-up terms for unchanged words only with halves rounded up
        at each power-up halving and once at the end of the recomputation.
      - moves settled terms
      - The rounding is fixed in the plan.
-     - logic bench, background slots on results that do not change (background recalibration, not
-       built yet)
-     - no
+     - logic bench, case background_slots (two held rounds leave every term as it was);
+       tests/test_logic_bench.py
+     - yes

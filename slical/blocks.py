@@ -95,6 +95,12 @@ xcaln caln 0 cap_cmim w=1.2u l=1.2u
 """
 
 
+def caldac_nodeset(vref):
+    """The string's taps at their ideal levels. Without them every operating point of the drawn
+    cal DAC fell back to gmin stepping, five times slower, for the same levels."""
+    return ".nodeset " + " ".join(f"v(xcd.t{tap})={vref * tap / 32:.6g}" for tap in range(1, 32)) + "\n"
+
+
 def caldac_control(vdd):
     """An operating point at each code, printing both outputs."""
     lines = []
@@ -209,7 +215,8 @@ def measure(environment, folder, header=None):
     # cal DAC outputs
     if "vdd" not in parameters:
         raise MeasureError("the header sets no vdd")
-    deck = CALDAC_DECK + caldac_control(parameters["vdd"])
+    deck = CALDAC_DECK.replace(".control", caldac_nodeset(parameters["vref"]) + ".control", 1)
+    deck += caldac_control(parameters["vdd"])
     levels = cal_levels(spice.simulate(folder / "caldac", deck, header, cells, environment))
 
     # comparator

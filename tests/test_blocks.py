@@ -199,3 +199,10 @@ def test_header_seed():
     assert blocks.header_seed(".lib x mos_tt\n.option seed=7 reltol=1e-4\n") == 7
     with pytest.raises(MeasureError, match="no seed"):
         blocks.header_seed(".lib x mos_tt\n")
+
+
+def test_caldac_nodeset_puts_each_tap_at_its_share():
+    line = blocks.caldac_nodeset(1.0)
+    assert line.startswith(".nodeset ") and line.count("v(xcd.t") == 31
+    assert "v(xcd.t1)=0.03125" in line and "v(xcd.t16)=0.5 " in line and "v(xcd.t31)=0.96875" in line
+    assert "v(xcd.t16)=0.6 " in blocks.caldac_nodeset(1.2)

@@ -36,55 +36,100 @@ about ±1.5 LSB, which leaves room for the mismatch and for the strays of the dr
 
 | cell | file | contents |
 |---|---|---|
-| `bootstrap` | spice/bootstrap.spice | bootstrapped gate generator for one side's sampling switches |
+| `bootstrap` | spice/bootstrap.spice, layout/bootstrap.tcl | bootstrapped gate generator for one side's sampling switches; drawn in Magic |
 | `cdac` | spice/cdac.spice, layout/cdac.tcl | one side: 1043 unit cap_cmim as binary trees (bits 9 to 0, bt, cal unit, 16-unit shift bs, coarse units qa and qb), sampling switches, gated plate drivers whose enables wait for vg to fall, top-plate reset switch on a boosted gate; drawn in Magic |
-| `caldac` | spice/caldac.spice | 32 rppd segments and two 5-bit transmission-gate trees built from 2:1 selectors (P takes the code, N its complement) |
-| `comparator` | spice/comparator.spice | rppd-referenced bias, PMOS-input preamplifier, StrongARM latch resting low, NOR SR latch |
+| `caldac` | spice/caldac.spice, layout/caldac.tcl | 32 rppd segments and two 5-bit transmission-gate trees built from 2:1 selectors (P takes the code, N its complement); drawn in Magic |
+| `comparator` | spice/comparator.spice, layout/comparator.tcl | rppd-referenced bias, PMOS-input preamplifier, StrongARM latch resting low, NOR SR latch; drawn in Magic |
 | `slical` | spice/slical.spice | top level: two bootstraps, two cdacs, the caldac, the comparator, 10.8 pF reference decoupling |
-| `sequencer` | rtl/sequencer.sv | calibration slots, SAR, correction sum split into coarse units and cal code, registered outputs; through the kit's stock OpenROAD flow by flow/ |
-| model | model/*.sv | real-number model of the converter: each array side's charge equation, the cal DAC's level at every code, the comparator with offset and noise, around the same sequencer RTL |
+| `sequencer` | rtl/sequencer.sv | calibration slots, background slots with averaged result words, SAR, correction sum split into coarse units and cal code, registered outputs; through the kit's stock OpenROAD flow by flow/ |
+| model | model/*.sv | real-number model of the converter: each array side's charge equation, the cal DAC's level at every code, the comparator with offset and noise, kT/C, around the same sequencer RTL |
 
 Two details depart from the plan. The top-plate reset switch sits on a gate boosted to VCMT + VDDA,
 because a plain switch wide enough to settle the reset loop leaked too much at ff_hot. Its booster
 charges while rst is low, so the sequencer holds rst low in reset rather than high, and the first
 precharge after reset already finds the booster charged. The design notes give the runs behind both.
 
+## Background recalibration
+
+The power-up calibration measures each term once and so stores the comparator's noise with it.
+While the converter runs, a high bg_req at the end of a conversion turns the next slot into a
+background slot. It is a calibration slot like those at power-up (precharge, then the 10-step
+search) and measures the next of the offset and bits 9 to 5, in that order, from the offset after
+every reset. Its result X updates that measurement's word, W ← W + (16·X − W)/16 rounded half up,
+a first-order average over about 16 results. At the start of the slot after next, the terms are
+recomputed from the words (E_9 = R_9/2 and E_k = (R_k − ΣE_i)/2 with R_k = W_O − W_k, carried
+exactly and rounded half up once at the end), so no conversion sees its terms change. A background
+slot takes the place of one conversion: valid does not pulse and code holds, and the slot after it
+always converts. bg_req is ignored before cal_done.
+
+| pin | direction | meaning |
+|---|---|---|
+| bg_req | in | read on the last cycle of every conversion once cal_done is high; high asks for a background slot next |
+| result[9:0] | out | result of the last calibration slot, power-up or background, in 1/32 LSB, registered at its end |
+
+With bg_req held high every other slot converts (2 MS/s), a round of six updates takes 12 slots
+(3 µs) and the average settles to 1/e in 16 rounds (48 µs). One request in 64 conversions costs
+1/64 of the samples, and a round then takes 96 µs. The six words and the recompute take the
+sequencer from 117 to 205 flip-flops.
+
 ## Layout
 
-The cdac is drawn by three short Magic scripts: layout/cdac_array.tcl (the array), layout/cdac_row.tcl
-(the switch row) and layout/cdac.tcl (both joined across a channel). `make layout` writes
-build/layout/cdac.gds. The array is 33 columns of 32 units at a 3.6 µm pitch, with rows of spare
-plates at both ends and across the middle, inside one ring of dummy units on vssa. Bits 9 to 6 take whole columns placed mirror-symmetric about the centre column,
-and the smaller plates take mirrored pairs of sites in the three middle columns. Every plate reaches
-its own Metal2 track under the array through the same via stack, and vssa lines on Metal3 close the
-row gaps above the tracks. The drivers, sampling switches, enable logic and the reset switch with its
-booster line the bottom edge. Both sides use the same cell (146.4 × 164.1 µm including the channel,
-24,016 µm² by signoff's count).
+All four analog blocks are drawn by short Magic Tcl scripts from the kit's device generators, and
+each has its own configuration of kind analog: zero DRC errors in the kit's KLayout deck, an LVS
+match against its schematic, the capacitance extraction and one row on the block alone. The top
+level stays a schematic that wires the four extractions. `make build` draws them all into
+build/layout.
+
+| block | script | size | own row (bench) |
+|---|---|---|---|
+| cdac | layout/cdac_array.tcl, cdac_row.tcl, cdac.tcl | 146.4 × 164.1 µm, 24,016 µm² | bit9_stray (strays) |
+| comparator | layout/comparator.tcl | 30.3 × 45.3 µm, 1,373 µm² | comparator_delay, comparator_offset |
+| caldac | layout/caldac.tcl | 91.2 × 76.4 µm, 6,968 µm² | caldac_settling |
+| bootstrap | layout/bootstrap.tcl | 38.6 × 18.2 µm, 702 µm² | gate_drive (bootstrap_track) |
+
+The array is 33 columns of 32 unit sites at a 3.6 µm pitch inside one ring of dummy units on vssa.
+Rows 1 and 35 belong to the ring and row 18 is a row of dummy units with its own TopMetal1 on vssa,
+so every live unit has a MIM on all four sides. Bits 9 to 6 take whole columns placed
+mirror-symmetric about the centre column, and the smaller plates take mirrored pairs of sites in the
+three middle columns. The top plate's TopMetal1 columns reach the TopMetal2 bus over rows 17 to 19
+through a TopVia2 at each end. Every plate reaches its own Metal2 track under the array through the
+same via stack, and vssa lines on Metal3 close the row gaps above the tracks. The drivers, sampling
+switches, enable logic and the reset switch with its booster line the bottom edge. Both sides use
+the same cell.
+
+The comparator's preamplifier pair is one diffusion of 26 fingers in ABBA order with a dummy at
+each end, and its rppd loads are stripes in the order dummy, A, B, B, A, dummy. The StrongARM's input
+and cross-coupled pairs are mirror images, and both inputs run on Metal3 to the left edge with the
+same length. The cal DAC's 32 segments sit in one row with a dummy segment at each end (tied to the
+reference beside it), the P tree below and the N tree above. The bootstrap's 17 µm boost capacitor
+sits beside its switch devices.
 
 ![cdac layout](doc/figures/cdac_layout.png)
 
-The picture is made by `make layout-plot` from build/layout/cdac.gds.
+| comparator | cal DAC | bootstrap |
+|---|---|---|
+| ![comparator layout](doc/figures/comparator_layout.png) | ![caldac layout](doc/figures/caldac_layout.png) | ![bootstrap layout](doc/figures/bootstrap_layout.png) |
 
-`signoff run signoff/cdac.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS
-match against spice/cdac.spice, the capacitance extraction, its own row and its planted layout fault.
-The row holds bit 9's capacitance to the top plate beyond its share of the array (the wiring of the
-other plates taken alike) to 0.3 unit. Every unit couples about 0.27 fF to the top plate besides its
-MIM, mostly through its own TopMetal1, which scales all bits alike. What is left on each calibrated
-bit, from `signoff sim signoff/cdac.toml strays --corner tt` (extracted):
+The pictures are made by `make layout-plot` (slical/layout_plot.py) from the GDS in build/layout.
+
+The cdac's row holds bit 9's capacitance to the top plate beyond its share of the array (the
+wiring of the other plates taken alike) to 0.3 unit. Every unit couples about 0.27 fF to the top
+plate besides its MIM, mostly through its own TopMetal1, which scales all bits alike. What is left
+on each calibrated bit, from `signoff sim signoff/cdac.toml strays --corner tt` (extracted):
 
 | plate | coupling to the top plate | beyond its share |
 |---|---|---|
-| p9 (512 units) | 137.9 fF | -0.206 unit |
-| p8 (256) | 69.2 fF | +0.011 unit |
-| p7 (128) | 34.6 fF | +0.011 unit |
-| p6 (64) | 17.3 fF | +0.011 unit |
-| p5 (32) | 8.64 fF | -0.0002 unit |
+| p9 (512 units) | 136.7 fF | -0.004 unit |
+| p8 (256) | 68.4 fF | +0.069 unit |
+| p7 (128) | 34.1 fF | -0.006 unit |
+| p6 (64) | 17.1 fF | -0.006 unit |
+| p5 (32) | 8.52 fF | -0.016 unit |
 
-The bit 9 figure is 0.206 at tt, 0.189 at ss_cold and ss_hot and 0.227 at ff_hot (the unit's own
-capacitance moves with the corner). The top plate's parasitic to everything other than the plates is
-178.5 fF (76 units), which lowers the array gain but not the correction's range in LSB. The plates
-carry much more wiring to vssa (p9 about 0.48 pF), which set the sizes of the sampling switches and
-drivers (see the design notes).
+The bit 9 figure is 0.004 at every corner. Before the dummy units it was 0.21; a 2 µm TopMetal2
+strip over the gap between the ring and each edge column took out what the new ring rows added
+(see the design notes). The top plate's parasitic to everything other than the plates is 172.6 fF,
+which lowers the array gain but not the correction's range in LSB. The plates carry much more
+wiring to vssa (p9 about 0.48 pF), which set the sizes of the sampling switches and drivers.
 
 ## Results
 
