@@ -224,11 +224,9 @@ module logic_bench;
 
     // The parameters of another array, loaded by every model block
     task automatic replace_array(input string name);
-        if (!model_parameters::replace(name)) $fatal(1, "logic_bench: cannot open %s", name);
-        converter.array_p.load();
-        converter.array_n.load();
-        converter.caldac.load();
-        converter.comparator.load();
+        bit loaded;
+        converter.load_parameters(name, loaded);
+        if (!loaded) $fatal(1, "logic_bench: cannot open %s", name);
     endtask
 
     // Icarus takes no unpacked array as a task port, so the wanted terms are the bench's own

@@ -27,6 +27,7 @@ module model_bench;
     string  log_name;
     string  noise_mode;
     string  replacement;
+    bit     loaded;
     integer requests;
     integer round_step;
     integer round_count;
@@ -50,14 +51,6 @@ module model_bench;
         $fwrite(log_file, "\n");
     endtask
 
-    // Every model block reads its parameters again from the replacement file
-    task automatic replace_parameters();
-        if (!model_parameters::replace(replacement)) $fatal(1, "model_bench: cannot open %s", replacement);
-        converter.array_p.load();
-        converter.array_n.load();
-        converter.caldac.load();
-        converter.comparator.load();
-    endtask
 
     initial begin
         if (!$value$plusargs("inputs=%s", input_name)) $fatal(1, "model_bench: no +inputs=FILE");
@@ -98,7 +91,10 @@ module model_bench;
         if ($test$plusargs("uncalibrated")) force converter.sequencer.terms = '0;
         for (int k = 9; k >= 5; k--)
             $fdisplay(log_file, "term bit=%0d value=%0d", k, $signed(terms[(k - 5) * 10 +: 10]));
-        if (replacement != "") replace_parameters();
+        if (replacement != "") begin
+            converter.load_parameters(replacement, loaded);
+            if (!loaded) $fatal(1, "model_bench: cannot open %s", replacement);
+        end
 
         // Each round is six background slots, each after a conversion of 0 V. Two more
         // conversions follow the last update, so that the terms printed are those recomputed

@@ -39,4 +39,14 @@ module slical_model (
 
     comparator_model comparator (.clk, .noisy, .inp(topp), .inn(topn), .dec);
 
+    // Every block reads its parameters again from another file, between samples
+    task automatic load_parameters(input string name, output bit loaded);
+        loaded = model_parameters::replace(name);
+        if (!loaded) return;
+        array_p.load();
+        array_n.load();
+        caldac.load();
+        comparator.load();
+    endtask
+
 endmodule

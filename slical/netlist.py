@@ -66,6 +66,31 @@ def split_instance(tokens):
     return positional[:-1], positional[-1].lower(), parameters
 
 
+def leaves(cells, name, mapping, path=""):
+    """(path, model, nodes, parameters) of every instance below subcircuit name that is no
+    subcircuit of cells, with each node renamed: a mapped port as mapping says, ground as it is,
+    any other net by its instance path (x1.x2.net)."""
+    def walk(name, mapping, path, depth):
+        if depth > 20:
+            raise NetlistError(f"subcircuit {name} nests too deep")
+        for tokens in cells[name][1]:
+            if not tokens[0].lower().startswith("x"):
+                continue
+            nodes, model, parameters = split_instance(tokens)
+            nodes = [node.lower() for node in nodes]
+            nodes = [node if node == "0" else mapping.get(node, f"{path}{node}") for node in nodes]
+            if model in cells:
+                inner_ports = cells[model][0]
+                if len(inner_ports) != len(nodes):
+                    raise NetlistError(f"{path}{tokens[0]} gives {len(nodes)} nodes to {model}, which has {len(inner_ports)}")
+                yield from walk(model, {port.lower(): node for port, node in zip(inner_ports, nodes)},
+                                f"{path}{tokens[0].lower()}.", depth + 1)
+            else:
+                yield f"{path}{tokens[0].lower()}", model, nodes, parameters
+
+    return walk(name, mapping, path, 0)
+
+
 def top_units(text, cell="cdac"):
     """(path, plate) of every cap_cmim unit on the cell's top plate, in netlist order.
 
@@ -78,30 +103,14 @@ def top_units(text, cell="cdac"):
         raise NetlistError(f"the netlist has no subcircuit {cell}")
     found = []
 
-    def walk(name, mapping, path, depth):
-        if depth > 20:
-            raise NetlistError(f"subcircuit {name} nests too deep")
-        for tokens in cells[name][1]:
-            if not tokens[0].lower().startswith("x"):
-                continue
-            nodes, model, parameters = split_instance(tokens)
-            nodes = [mapping.get(node.lower(), f"{path}{node.lower()}") for node in nodes]
-            if model == "cap_cmim":
-                if "top" not in nodes:
-                    continue
-                size = tuple(number(parameters.get(key, "0")) * 1e6 for key in ("w", "l"))
-                if any(abs(got - want) > 1e-6 for got, want in zip(size, UNIT_SIZE_UM)):
-                    raise NetlistError(f"{path}{tokens[0]} on the top plate is not a unit ({size[0]:g} x {size[1]:g} um)")
-                found.append((f"{path}{tokens[0].lower()}", nodes[1] if nodes[0] == "top" else nodes[0]))
-            elif model in cells:
-                inner_ports = cells[model][0]
-                if len(inner_ports) != len(nodes):
-                    raise NetlistError(f"{tokens[0]} gives {len(nodes)} nodes to {model}, which has {len(inner_ports)}")
-                walk(model, {port.lower(): node for port, node in zip(inner_ports, nodes)},
-                     f"{path}{tokens[0].lower()}.", depth + 1)
-
     # the cell's own nets keep their names, inner ones get their instance path
-    walk(cell, {}, "", 0)
+    for path, model, nodes, parameters in leaves(cells, cell, {}):
+        if model != "cap_cmim" or "top" not in nodes:
+            continue
+        size = tuple(number(parameters.get(key, "0")) * 1e6 for key in ("w", "l"))
+        if any(abs(got - want) > 1e-6 for got, want in zip(size, UNIT_SIZE_UM)):
+            raise NetlistError(f"{path} on the top plate is not a unit ({size[0]:g} x {size[1]:g} um)")
+        found.append((path, nodes[1] if nodes[0] == "top" else nodes[0]))
     return found
 
 
@@ -162,27 +171,6 @@ def mos_devices(text, instances):
     """
     cells = subcircuits(text)
     found = []
-
-    def walk(name, mapping, path, depth):
-        if depth > 20:
-            raise NetlistError(f"subcircuit {name} nests too deep")
-        for tokens in cells[name][1]:
-            if not tokens[0].lower().startswith("x"):
-                continue
-            nodes, model, _ = split_instance(tokens)
-            nodes = [node.lower() for node in nodes]
-            nodes = [node if node == "0" else mapping.get(node, f"{path}{node}") for node in nodes]
-            if model in MOS_MODELS:
-                if len(nodes) != 4:
-                    raise NetlistError(f"{path}{tokens[0]} has {len(nodes)} terminals, not 4")
-                found.append((f"{path}{tokens[0].lower()}", model, *nodes))
-            elif model in cells:
-                inner_ports = cells[model][0]
-                if len(inner_ports) != len(nodes):
-                    raise NetlistError(f"{path}{tokens[0]} gives {len(nodes)} nodes to {model}, which has {len(inner_ports)}")
-                walk(model, {port.lower(): node for port, node in zip(inner_ports, nodes)},
-                     f"{path}{tokens[0].lower()}.", depth + 1)
-
     for name, cell, nets in instances:
         cell = cell.lower()
         if cell not in cells:
@@ -190,5 +178,11 @@ def mos_devices(text, instances):
         ports = cells[cell][0]
         if len(ports) != len(nets):
             raise NetlistError(f"{name} gives {len(nets)} nodes to {cell}, which has {len(ports)}")
-        walk(cell, {port.lower(): net.lower() for port, net in zip(ports, nets)}, f"{name.lower()}.", 0)
+        mapping = {port.lower(): net.lower() for port, net in zip(ports, nets)}
+        for path, model, nodes, _ in leaves(cells, cell, mapping, f"{name.lower()}."):
+            if model not in MOS_MODELS:
+                continue
+            if len(nodes) != 4:
+                raise NetlistError(f"{path} has {len(nodes)} terminals, not 4")
+            found.append((path, model, *nodes))
     return found

@@ -133,87 +133,109 @@ wiring to vssa (p9 about 0.48 pF), which set the sizes of the sampling switches 
 
 ## Results
 
-The figures below come from `signoff run signoff/slical.toml` in the working copy at the commit of
-the model-noise repair (SIGNOFF PASS, spec 1558 s and faults 316 s on a shared 8-core machine),
-which runs each bench at the four locked corners and the mismatch rows at tt.
-The cdac is simulated from its extracted layout (capacitance only), the other blocks from their
-schematics (transistors with junction areas and estimated wire loads). The converter runs from
-power-up with the sequencer's RTL in d_cosim. The model takes the same extracted cdac and block
-schematics through its block simulations. doc/datasheet.rst gives every figure with its view and run.
+The figures below come from the `signoff run signoff/slical.toml` of a CI run (`bash .ci/run` on a
+clean clone with an empty HOME), which runs each bench at the four locked corners and the mismatch
+rows at tt. Every analog block is simulated from its extracted layout (capacitance only); the top
+level wires the four extractions. The converter runs from power-up with the sequencer's RTL in
+d_cosim. The model takes the same extracted blocks through its block simulations. The run is named
+below the tables; doc/datasheet.rst gives every figure with its view and run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | calibration length (converter) | ≤ 96 cycles | 75 | 75 | 75 | 75 |
-| six DC codes from the fitted line (converter) | ≤ 2 LSB | 0.15 | 0.15 | 0.15 | 0.67 |
-| same, three mismatch seeds at tt (converter) | ≤ 2 LSB | 0.55, 0.15, 0.15 | | | |
-| model codes against the transistors' (converter) | ≤ 1 LSB | 1 | 1 | 1 | 1 |
-| stored terms E_9..E_5, transistors (converter) | reported | -2 1 1 0 0 | -2 1 1 0 0 | -2 2 1 0 0 | -2 3 2 1 0 |
-| stored terms E_9..E_5, model (converter) | reported | -3 2 1 0 0 | -3 2 1 0 0 | -2 1 1 0 0 | -3 2 1 1 0 |
-| stored terms from the prediction (converter) | ≤ 3/32 LSB | 1.3 | 1.0 | 1.0 | 1.6 |
-| same, three mismatch seeds at tt (converter) | ≤ 3/32 LSB | 1.6, 0.7, 1.9 | | | |
-| known answer, E_9 above the prediction (known_answer) | 32 ± 2 | 33.3 | | | |
+| six DC codes from the fitted line (converter) | ≤ 2 LSB | 0.15 | 0.15 | 0.15 | 0.15 |
+| same, three mismatch seeds at tt (converter) | ≤ 2 LSB | 0.15, 0.15, 0.54 | | | |
+| model codes against the transistors' (converter) | ≤ 1 LSB | 1 | 1 | 1 | 0 |
+| stored terms E_9..E_5, transistors (converter) | reported | -1 1 -1 0 0 | -1 2 0 0 -2 | -1 2 0 0 0 | 0 0 0 0 0 |
+| stored terms E_9..E_5, model (converter) | reported | 0 1 0 0 -1 | 0 1 0 0 -1 | 0 1 0 0 -1 | 0 1 0 0 0 |
+| stored terms from the prediction (converter) | ≤ 3/32 LSB | 0.93 | 1.71 | 0.97 | 1.24 |
+| same, three mismatch seeds at tt (converter) | ≤ 3/32 LSB | 1.15, 1.47, 1.81 | | | |
+| background results against power-up, offset and bit 9 (converter) | ≤ 2/32 LSB | 0 | 0 | 0 | 0 |
+| same, three mismatch seeds at tt (converter) | ≤ 2/32 LSB | 0, 0, 0 | | | |
+| known answer, E_9 above the prediction (known_answer) | 32 ± 2 | 31.1 | | | |
 | known answer, codes at the centres of 510 and 513 (known_answer) | exactly 3 apart | 510, 513 | | | |
-| VDDA current converting (converter) | ≤ 500 µA (tt) | 181 µA | 132 µA | 146 µA | 234 µA |
-| VREFP current (converter) | reported | 71 µA | 68 µA | 68 µA | 75 µA |
-| comparator delay at 1 mV (comparator_delay) | ≤ 4 ns | 0.78 ns | 1.39 ns | 1.35 ns | 0.50 ns |
+| VDDA current converting (converter) | ≤ 500 µA (tt) | 184 µA | 134 µA | 148 µA | 230 µA |
+| VREFP current (converter) | reported | 72 µA | 69 µA | 69 µA | 75 µA |
+| comparator delay at 1 mV (comparator_delay) | ≤ 4 ns | 1.10 ns | 2.12 ns | 1.94 ns | 0.72 ns |
 | comparator noise, .noise estimate (comparator_noise) | ≤ 0.8 mV | 0.22 mV | 0.20 mV | 0.25 mV | 0.25 mV |
-| comparator offset, σ over 10 seeds (comparator_offset) | ≤ 5 mV | 0.83 mV | | | |
-| cal DAC settling at code 16, 8 ns (caldac_settle) | ≤ 1/64 LSB | 0.0034 | 0.0058 | 0.0061 | 0.0025 |
-| sampled charge error after a full-scale step (sampling_track) | ≤ 0.25 LSB | 0.005 | 0.009 | 0.008 | 0.006 |
-| reset leakage, first bit cycle at full scale (sampling_track) | ≤ 0.1 LSB | 0.003 | 0.00002 | 0.001 | 0.031 |
-| top-plate residue at the sampling instant (reset_residue) | ≤ 0.05 LSB | 0.0006 | 0.004 | 0.002 | 0.0016 |
-| MSB step settling, 8 ns (cdac_settle) | ≤ 0.25 LSB | 0.037 | 0.081 | 0.012 | 0.142 |
-| largest voltage across any MOS (device_stress) | ≤ 1.65 V | 1.493 V | 1.489 V | 1.485 V | 1.606 V |
-| model SNDR, 1.8994 MHz at -0.5 dBFS, with noise (model_sndr) | ≥ 57 dB (stretch) | 60.27 dB | 60.43 dB | 60.10 dB | 59.97 dB |
-| model terms from the prediction, no noise (model_sndr) | ≤ 3/32 LSB | 0.46 | 0.42 | 1.0 | 0.64 |
+| comparator offset, σ over 10 seeds (comparator_offset) | ≤ 5 mV | 0.96 mV | | | |
+| cal DAC settling at code 16, 8 ns (caldac_settle) | ≤ 1/64 LSB | 0.0039 | 0.0069 | 0.0071 | 0.0028 |
+| sampled charge error after a full-scale step (sampling_track) | ≤ 0.25 LSB | 0.005 | 0.009 | 0.008 | 0.005 |
+| reset leakage, first bit cycle at full scale (sampling_track) | ≤ 0.1 LSB | 0.003 | 0.0001 | 0.001 | 0.031 |
+| top-plate residue at the sampling instant, three kicks (reset_residue) | ≤ 0.05 LSB | 0.005 | 0.006 | 0.007 | 0.004 |
+| MSB step settling, 8 ns (cdac_settle) | ≤ 0.25 LSB | 0.028 | 0.086 | 0.017 | 0.125 |
+| largest voltage across any MOS (device_stress) | ≤ 1.65 V | 1.486 V | 1.496 V | 1.494 V | 1.584 V |
+| model SNDR, 1.8994 MHz at -0.5 dBFS, with noise (model_sndr) | ≥ 57 dB (stretch) | 60.19 dB | 60.52 dB | 60.01 dB | 60.23 dB |
+| model terms from the prediction, no noise (model_sndr) | ≤ 3/32 LSB | 0.69 | 0.71 | 0.72 | 0.70 |
 | model known answer, E_9 shift, two units a side (model_sndr) | 32 ± 2 | 32 | 32 | 32 | 32 |
-| model known answer, E_5 shift, one unit a side (model_sndr) | 32 ± 2 | 31 | 31 | 31 | 31 |
+| model known answer, E_5 shift, one unit a side (model_sndr) | 32 ± 2 | 32 | 32 | 32 | 31 |
 | model known answer, E_9 shift, one unit on P (model_sndr) | 8 ± 2 | 8 | 8 | 8 | 8 |
-| model noise, share of the upper code at a transition (model_noise) | 0.5 ± 0.1 | 0.503 | 0.497 | 0.493 | 0.503 |
-| same, one noise sigma above it (model_noise) | 0.84 ± 0.1 | 0.827 | 0.830 | 0.833 | 0.830 |
+| model noise, share of the upper code at a transition (model_noise) | 0.5 ± 0.1 | 0.500 | 0.503 | 0.503 | 0.503 |
+| same, one noise sigma above it (model_noise) | 0.84 ± 0.1 | 0.827 | 0.830 | 0.830 | 0.827 |
+| E_9's move 16 rounds after a step of temperature and one unit (background_tracking) | 10 ± 1 | 10 | 10 | 10 | 10 |
+| same, after 32 rounds (background_tracking) | 14 ± 1 | 14 | 14 | 14 | 14 |
 
-The model's records at 40 seeds, tt at 1.08 V (model_yield). The calibration runs with the
-comparator's noise and the reset's kT/C, and each DNL is read on a ramp of 64 points a code
-converted without noise afterwards, so the ramp itself adds at most 1/64 LSB:
+The model's records at 40 seeds, tt at 1.08 V (model_yield). The power-up calibration and the
+background rounds run with the comparator's noise and the reset's kT/C, and each DNL is read on a
+ramp of 64 points a code converted without noise afterwards, so the ramp itself adds at most 1/64
+LSB:
 
 | figure | limit | worst | mean | range |
 |---|---|---|---|---|
 | seeds with calibrated DNL ≤ 0.8 LSB | ≥ 95 % | 100 % (40 of 40) | | |
-| calibrated DNL | ≤ 0.8 LSB (stretch) | 0.375 LSB | 0.173 LSB | 0.078 to 0.375 |
-| uncalibrated DNL | ≤ 0.8 LSB (stretch) | 0.547 LSB | 0.258 LSB | 0.031 to 0.547 |
-| DNL after a calibration without noise | reported | 0.094 LSB | 0.050 LSB | 0.031 to 0.094 |
-| calibrated INL | reported | 0.250 LSB | 0.138 LSB | 0.069 to 0.250 |
-| uncalibrated INL | reported | 0.297 LSB | 0.164 LSB | 0.031 to 0.297 |
-| known answer, E_9 shift (without noise) | 32 ± 2 | | | 31 to 33 |
+| DNL after the power-up calibration | ≤ 0.8 LSB (stretch) | 0.422 LSB | 0.197 LSB | 0.094 to 0.422 |
+| DNL after 32 background rounds (background_yield) | mean ≤ 0.12 LSB | 0.141 LSB | 0.084 LSB | 0.031 to 0.141 |
+| uncalibrated DNL | ≤ 0.8 LSB (stretch) | 0.438 LSB | 0.179 LSB | 0.062 to 0.438 |
+| DNL after a power-up calibration without noise | reported | 0.125 LSB | 0.075 LSB | 0.031 to 0.125 |
+| INL after the power-up calibration | reported | 0.334 LSB | 0.167 LSB | 0.106 to 0.334 |
+| INL after 32 background rounds | reported | 0.122 LSB | 0.073 LSB | 0.032 to 0.122 |
+| uncalibrated INL | reported | 0.245 LSB | 0.144 LSB | 0.093 to 0.245 |
+| known answer, E_9 shift (without noise) | 32 ± 2 | | | 31 to 34 |
 | known answer, codes of 510 and 513 | exactly 3 apart | | | 3 at every seed |
 
-At 9 of the 40 seeds the calibrated DNL is worse than the uncalibrated one. Until the CI run of the
-model-noise repair, the model's noise never reached a decision (a Verilator trap, see the design
-notes), so the figures published before it (0.094 LSB worst calibrated, 61.45 dB) were noiseless.
+A single power-up calibration stores about 2/32 LSB of comparator noise in each term, and on the
+drawn blocks, whose array is now close to binary, it leaves the DNL worse than uncalibrated at 20 of
+the 40 seeds. The 32 background rounds average the noise down to about the noiseless calibration's
+level: 0.084 LSB mean and 0.141 LSB worst, below 0.15 LSB at every seed. Before the model-noise
+repair the model's noise never reached a decision (a Verilator trap, see the design notes), so the
+figures published before it (0.094 LSB worst calibrated, 61.45 dB) were noiseless.
+
+The drawn blocks' own configurations, from the same CI run (extracted):
+
+| block | figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| cdac | bit 9's stray beyond its share (strays) | ≤ 0.3 unit | 0.004 | 0.004 | 0.004 | 0.005 |
+| comparator | delay at 1 mV (comparator_delay) | ≤ 4 ns | 1.10 ns | 2.12 ns | 1.94 ns | 0.72 ns |
+| comparator | inp less inn input capacitance (comparator_input) | ± 0.5 fF (stretch) | 0.28 fF | 0.30 fF | 0.25 fF | 0.26 fF |
+| caldac | settling at code 16 (caldac_settle) | ≤ 1/64 LSB | 0.0039 | 0.0069 | 0.0071 | 0.0028 |
+| caldac | largest step error of the 32 levels (caldac_levels) | ≤ 0.5 step (stretch) | 0.0001 | 0.000004 | 0.0006 | 0.005 |
+| bootstrap | smallest vg - VIN at the sampling instant (bootstrap_track) | ≥ 0.76 V | 0.977 V | 0.886 V | 0.887 V | 1.063 V |
+
+The comparator's offset over 10 seeds on the drawn block is 0.96 mV, and its input capacitances at
+tt are 204.9 fF (inp) and 204.7 fF (inn), mostly the preamplifier's gates.
 
 The logic (logic_bench in Icarus, logic_flow through OpenROAD):
 
 | figure | limit | value |
 |---|---|---|
-| logic bench failures | 0 | 0 (14 cases) |
+| logic bench failures | 0 | 0 (17 cases) |
 | unknown outputs after reset | 0 | 0 |
 | route violations | 0 | 0 |
-| worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 0.80 ns (slow) |
-| worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.11 ns (fast) |
+| worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 0.74 ns (slow) |
+| worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.12 ns (fast) |
 
 The predicted terms come from the netlist that the run simulates. On the extracted array they hold
-the strays of the layout (E_9 = -3.3, E_8 = +1.8, E_7 = +0.9 at tt), so the stored terms follow the
-layout while the row still catches a dynamic error. At the mismatch seeds the block simulations read
-every unit capacitor of the converter's own netlist, so the prediction holds that seed's draws. The
-model runs without noise in the converter bench, because the transistors are noiseless in transient.
-The input at -0.83 V lies 0.04 LSB above the transition between codes 86 and 87, so the model and
-the transistors can part there by one code. At the three seeds the model's codes were within 1, 0
-and 0 codes of the transistors' and its terms within 2 of theirs. The comparator comes first in
-slical and in its benches, so the model's comparator has the converter's own offset at a seed. The
-rows other than the specification's are the project's own, taken from the budgets of the
-architecture. The sampling bench also prints the top plates' range (-0.04 to 1.00 V over the
-corners) and the reset switch's largest terminal voltage to ground (1.53 V at ff_hot), which no row
-bounds yet.
+its strays, so the stored terms follow the layout while the row still catches a dynamic error. At
+the mismatch seeds the block simulations read every unit capacitor of the converter's own netlist,
+so the prediction holds that seed's draws. The model runs without noise in the converter bench,
+because the transistors are noiseless in transient, and raises bg_req for the same two conversions.
+The input at -0.83 V lies near the transition between codes 86 and 87, so the model and the
+transistors can part there by one code. The comparator comes first in slical and in its benches, so
+the model's comparator has the converter's own offset at a seed. The converter's background offset
+slot follows code 962 and bit 9's follows code 87, and both gave exactly their power-up results at
+every corner and seed. The rows other than the specification's are the project's own, taken from
+the budgets of the architecture. The sampling bench also prints the top plates' range, which no row
+bounds.
 
 The comparator noise is an estimate from .noise. The preamplifier's noise is integrated over its
 band and referred to the input, and the latch adds an allowance of 1 mV rms at its inputs divided
@@ -231,22 +253,27 @@ on each side, and the comparator decides on the falling edge with its offset and
 noise draw. The reset adds a fresh kT/C draw to each top plate at every sampling instant. Both draws
 come from a seeded xorshift64* generator with Box-Muller (model/gaussian_source.sv) whose state the
 model keeps and reads, so Verilator and Icarus draw the same numbers (tests/test_noise.py checks
-the mean, sigma, tail share and repeats in both). The model runs the same rtl/sequencer.sv. Its parameters come from block simulations at
-the run's corner and seed (slical/blocks.py): every unit capacitor of the converter deck's own
-netlist printed after parsing (the kit draws mismatch in netlist order, so these are the converter's
-own draws), the extracted wiring from each plate to the top plate, the top plate's parasitic from an
-AC run of both sides and the comparator (about 0.56 pF a side on the extracted array, mostly the
-comparator's input under differential drive), the cal DAC's outputs at every code (32 operating
-points), and the comparator_offset and comparator_noise benches. The comparator comes first in
+the mean, sigma, tail share and repeats in both). The model runs the same rtl/sequencer.sv. Its
+parameters come from block simulations at the run's corner and seed (slical/blocks.py), all on the
+extracted blocks: every unit capacitor of the converter deck's own netlist printed after parsing
+(the kit draws mismatch in netlist order, so these are the converter's own draws), the extracted
+wiring from each plate to the top plate, the top plate's parasitic from an AC run of both sides and
+the comparator (mostly the comparator's input under differential drive), the cal DAC's outputs at
+every code (32 operating points, each started from the taps' ideal levels), and the
+comparator_offset and comparator_noise benches. The comparator comes first in
 slical and in its benches, so it draws the same mismatch as in the converter at a seed. The cal
 DAC's own deck draws its resistors afresh, which moves its levels by far less than a step. The long
 records run in Verilator (`make model`), the logic bench in Icarus.
 
-The converter bench runs the model on its own six inputs at the same corner and seed, without noise
-because the transistors are noiseless in transient, and prints code_diff_lsb and the model's terms
-beside its own. model_yield calibrates the model with its noise at each of 40 seeds at 1.08 V and
-reads the DNL on a code-density ramp of 64 points a code converted without noise, and again after a
-calibration without noise and with the stored terms forced to zero. Its known-answer case (two units
+The converter bench runs the model on its own six inputs at the same corner and seed, with bg_req
+raised for the same two conversions, without noise because the transistors are noiseless in
+transient, and prints code_diff_lsb and the model's terms beside its own. model_yield calibrates the
+model with its noise at each of 40 seeds at 1.08 V and reads the DNL on a code-density ramp of 64
+points a code converted without noise, again after 32 background rounds with bg_req held high (also
+with noise), after a calibration without noise, and with the stored terms forced to zero. The
+background rounds run inside model_yield rather than in a bench of their own, so that the 40 seeds'
+block simulations run once; the row background_yield holds their mean to 0.12 LSB, and a stretch
+row prints each seed against 0.15 LSB. Its known-answer case (two units
 across bit 9, with the wiring of a drawn unit) calibrates without noise. model_sndr converts 4096
 samples of a coherent 1.8994 MHz tone with the noise on, and checks three known answers without
 noise at every corner: two units across bit 9 on each side (E_9 moves by 32), one unit across bit 5
@@ -261,44 +288,54 @@ one sigma above it 300 times each, the sigma being the comparator's noise and bo
 kT/C referred to the input (0.13 to 0.17 LSB over the corners). The shares of code 601 must be
 0.5 and 0.84 within 0.1.
 
+background_tracking runs the block simulations at -40 C and 85 C at the run's process, supply and
+seed. The model calibrates on the cold set without noise, then takes the hot set with one extra unit
+across bit 9 on each side and holds bg_req high. E_9 must move by 16 (1 - (15/16)^n) within 1: 10
+after 16 rounds and 14 after 32. Temperature alone moves E_9 by 0 at every corner, so the step is the
+unit's.
+
 ### Device stress
 
 device_stress drives the top level slical with the sequencer's words through the offset slot, bit
 9's precharge and search, and three conversions of full-scale inputs of alternating sign, each with
-its first decision and its final code. For each of the 697 MOS devices (the cdac extracted) it
+its first decision and its final code. For each of the 735 MOS devices (every block extracted) it
 prints the largest gate to source, gate to drain and drain to source voltage, and the gate to bulk
 voltage while no channel forms (the gate less than 0.5 V beyond both source and drain), and holds the
 largest at every corner to 1.65 V, the kit's rating of thin-oxide gates at 125 C (*SG13G2 Process
 Specification*, sections 2.1 to 2.3). The closest is the last PMOS switch of the cal DAC's P tree,
-1.606 V at ff_hot and 1.632 V at ff, -40 C, 1.32 V from gate to source, while calp is kicked below
-ground through the cal unit. bs's driver NMOS reached 1.643 V at ff_hot and 1.648 V at ff, 85 C,
-1.32 V with the passives at wcs before its width went from 0.3 to 0.6 µm (see the design notes).
-Extracted devices are named by number, so the bench prints each one's model and nets too.
-
-The device_stress figures here come from `signoff sim signoff/slical.toml device_stress` at the
-four corners and from the crossings runs after that change; the other figures of the table come
-from the full run named above, before it.
+1.584 V at ff_hot from gate to source, while calp is kicked below ground through the cal unit. bs's
+driver NMOS reached 1.643 V at ff_hot and 1.648 V at ff, 85 C, 1.32 V with the passives at wcs
+before its width went from 0.3 to 0.6 µm (see the design notes). Extracted devices are named by
+number, so the bench prints each one's model and nets too.
 
 ### Logic
 
 The logic bench (benches/logic_bench.sv, run by slical/logic_bench.py) is a self-checking Icarus
-testbench of the sequencer around the model. It runs 14 cases, each with its own parameter file,
+testbench of the sequencer around the model. It runs 17 cases, each with its own parameter file,
 and checks the calibration length, the stored terms of arrays with known errors of both signs, a
 comparator offset of +5 and -5 mV, the DC codes and the codes on both sides of every code boundary
 against values worked out from the charge equations, the centres of codes 510 and 513 with two
 units across bit 9, the split of every running sum from -60 to +60, and resets in mid-calibration
-and mid-conversion. It counts unknown outputs from the first edge after rst_n falls.
+and mid-conversion. Three cases cover the background slots: single requests and held rounds with
+the codes before and after every background slot, terms that stay as they were when the results do
+not change, a reset inside a background slot, a request during the power-up calibration, and a
+step of one unit in bit 9's weight, after which E_9 must move by 16 (1 - (15/16)^n) within 1. A
+monitor checks every slot: a background slot only after a conversion that ended with bg_req high,
+never two in a row, in the order of the offset and bits 9 to 5 from the offset after a reset, its
+result loaded and no valid pulse at its end. It counts unknown outputs from the first edge after
+rst_n falls.
 
 `make logic-flow` (slical/logic_flow.py) runs the kit's stock OpenROAD flow on the sequencer with
 flow/config.mk and flow/sequencer.sdc: slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 %
 derate, dec timed from the falling edge so that it holds through the whole high phase, and every
-output steady 2 ns after its edge. The slacks come from one OpenSTA run a corner on the routed
-netlist and its extracted parasitics. The flow's own `make lvs` fails as installed and is not run.
+output steady 2 ns after its edge, and bg_req arriving up to half a cycle after the rising edge.
+The slacks come from one OpenSTA run a corner on the routed netlist and its extracted parasitics.
+The sequencer has 205 flip-flops and 43,100 µm² of cells. The flow's own `make lvs` fails as installed and is not run.
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench and the converter at the crossings of the locked
-corners, with the cdac extracted, and holds the figures to the rows that apply at every corner. It
+`make crossings` runs each block's shortest bench, device_stress and the converter at the crossings
+of the locked corners, with every block extracted, and holds the figures to the rows that apply at every corner. It
 writes build/crossings/table.md.
 
 | row (bench) | limit | ff, -40 C, 1.32 V | ff, 85 C, 1.08 V | ss, -40 C, 1.08 V, passives bcs | ff, 85 C, 1.32 V, passives wcs |
@@ -319,12 +356,12 @@ the reset residue at 0.066 LSB at ss, -40 C, 1.08 V with fast passives (see the 
 
 ### Run time
 
-In the last CI run (nothing else running on the 8-core machine) the converter deck, the longest
-run, took 9.4 CPU minutes at tt, 9.6 at ss_cold, 8.7 at ss_hot and 10.2 at ff_hot on the extracted
-array (one thread each, eight runs side by side), 9.6 to 9.7 at the three seeds, and the shorter
-known-answer run 5.2. Each model run adds about 20 s of block simulations. `make step-check`
-compares the converter deck's settings (xtrtol=7 and a 1 ns step) with the slow ones; see the design
-notes, which also give the step limits of the sampling and reset benches.
+In the CI run the converter deck, the longest run, took 9.2 CPU minutes at tt, 9.1 at ss_cold, 8.3
+at ss_hot and 9.6 at ff_hot with every block extracted and its two background slots (one thread
+each, eight runs side by side), 9.3 to 9.5 at the three seeds, and the known-answer run 5.9. Each
+model run adds 30 to 45 s of block simulations. `make step-check` compares the converter deck's
+settings (xtrtol=7 and a 1 ns step) with the slow ones; see the design notes, which also give the
+step limits of the sampling and reset benches.
 
 ## Use
 
@@ -333,15 +370,14 @@ under `$FLOW_HOME`, Magic, KLayout with the kit's decks, the IHP SG13G2 kit unde
 Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that all that failed is
 listed in signoff/pending. That file also lists the project's own open items, which signoff does
-not judge: today the background recalibration, which is not built yet, and the three blocks that
-are not drawn yet.
+not judge. Today it is empty: every row is met and every part of the plan is built.
 
 | command | what it does |
 |---|---|
 | `bash .ci/run` | what CI runs: installs, builds, prints signoff/pending, then `make test` |
-| `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/ (slical.toml and cdac.toml) |
-| `make build` | the sequencer for d_cosim, the converter model and the drawn cdac (build/rtl, build/model, build/layout) |
-| `make converter` | installs the Python packages, builds the sequencer and the model, checks the tools and the kit, and runs the converter deck at typical on the schematics, reporting each calibration slot and code as it goes and printing the six codes and the calibration terms beside the model's (build/converter) |
+| `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/ (bootstrap, caldac, cdac, comparator and slical) |
+| `make build` | the sequencer for d_cosim, the converter model and the four drawn blocks (build/rtl, build/model, build/layout) |
+| `make converter` | installs the Python packages, builds the sequencer and the model, checks the tools and the kit, and runs the converter deck at typical on the schematics, reporting each calibration slot, code and background result as it goes and printing the six codes, the terms and the background results beside the model's (build/converter) |
 | `make known-answer` | the known-answer bench at typical on the schematics, by hand |
 | `make crossings` | each block's shortest bench and the converter at the crossings (build/crossings/table.md) |
 | `make step-check` | the converter deck with its fast settings against the slow ones (tt) |
@@ -350,7 +386,8 @@ are not drawn yet.
 | `make logic-flow` | the sequencer through the kit's stock OpenROAD flow, slow and fast corners (build/logic_flow) |
 | `make plots` | the datasheet's DNL, INL, per-seed DNL, stored-terms and spectrum plots from the model runs of the last `signoff run` |
 | `make layout` | draws one cdac side, the capacitor array over its switch row, into build/layout/cdac.gds |
-| `make layout-plot` | the picture of the drawn cdac in doc/figures |
+| `make layout-bootstrap`, `layout-caldac`, `layout-comparator` | draws that block into build/layout |
+| `make layout-plot` | the pictures of the drawn blocks in doc/figures |
 | `make unit-check` | the unit capacitor and tile through the kit's DRC and LVS |
 | `make array-check` | the capacitor array alone through the kit's DRC and LVS |
 
