@@ -340,19 +340,24 @@ writes build/crossings/table.md.
 
 | row (bench) | limit | ff, -40 C, 1.32 V | ff, 85 C, 1.08 V | ss, -40 C, 1.08 V, passives bcs | ff, 85 C, 1.32 V, passives wcs |
 |---|---|---|---|---|---|
-| comparator_delay (comparator_delay) | ≤ 4 ns | 0.4779 | 0.8096 | 1.307 | 0.5434 |
-| comparator_noise (comparator_noise) | ≤ 0.8 mV | 0.1935 | 0.2583 | 0.2246 | 0.2376 |
-| caldac_settling (caldac_settle) | ≤ 1/64 LSB | 0.002271 | 0.003589 | 0.004392 | 0.003227 |
-| reset_leakage (sampling_track) | ≤ 0.1 LSB | 0.01137 | 0.0292 | 0.001027 | 0.03395 |
-| sampling_tracking (sampling_track) | ≤ 0.25 LSB | 0.003611 | 0.004962 | 0.009991 | 0.003728 |
-| dac_settling (cdac_settle) | ≤ 0.25 LSB | 0.04531 | 0.1428 | 0.08176 | 0.2301 |
-| reset_residue (reset_residue) | ≤ 0.05 LSB | 0.001173 | 0.0009085 | 0.003999 | 0.001353 |
+| comparator_delay (comparator_delay) | ≤ 4 ns | 0.673 | 1.145 | 2.088 | 0.741 |
+| comparator_noise (comparator_noise) | ≤ 0.8 mV | 0.189 | 0.252 | 0.220 | 0.233 |
+| caldac_settling (caldac_settle) | ≤ 1/64 LSB | 0.0026 | 0.0039 | 0.0054 | 0.0037 |
+| reset_leakage (sampling_track) | ≤ 0.1 LSB | 0.012 | 0.027 | 0.002 | 0.033 |
+| sampling_tracking (sampling_track) | ≤ 0.25 LSB | 0.0035 | 0.0046 | 0.0096 | 0.0032 |
+| dac_settling (cdac_settle) | ≤ 0.25 LSB | 0.038 | 0.123 | 0.081 | 0.201 |
+| reset_residue (reset_residue) | ≤ 0.05 LSB | 0.0043 | 0.0051 | 0.0065 | 0.0041 |
+| device_stress (device_stress) | ≤ 1.65 V | 1.602 | 1.488 | 1.495 | 1.584 |
 | cal_cycles (converter) | ≤ 96 cycles | 75 | 75 | 75 | 75 |
-| dc_error_corners (converter) | ≤ 2 LSB | 0.1494 | 0.1494 | 0.1494 | 0.1494 |
-| stored_terms (converter) | ≤ 3/32 LSB | 0.6368 | 1.635 | 1.637 | 1.024 |
+| dc_error_corners (converter) | ≤ 2 LSB | 0.149 | 0.149 | 0.149 | 0.149 |
+| stored_terms (converter) | ≤ 3/32 LSB | 0.70 | 0.76 | 1.66 | 1.29 |
+| background_results (converter) | ≤ 2/32 LSB | 0 | 0 | 0 | 0 |
+| model_agreement (converter) | ≤ 1 LSB | 0 | 1 | 1 | 0 |
 
-Every figure met its row there. The first run, before the bootstrap capacitor grew to 17 µm, left
-the reset residue at 0.066 LSB at ss, -40 C, 1.08 V with fast passives (see the design notes).
+Every figure met its row there (`make crossings` at commit db1aff2, every block extracted). An
+earlier run, before the bootstrap capacitor grew to 17 µm, left the reset residue at 0.066 LSB at
+ss, -40 C, 1.08 V with fast passives, and one before bs's driver was widened put device_stress at
+1.648 V at ff, 85 C, 1.32 V with slow passives (see the design notes).
 
 ### Run time
 
