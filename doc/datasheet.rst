@@ -22,9 +22,9 @@ Every figure below says which view made it:
 - flow: the sequencer routed by the kit's stock OpenROAD flow and timed in OpenSTA.
 
 All runs are ``signoff run`` on the configurations in signoff/ from one CI run (``bash .ci/run`` on
-a clean clone). A run is named by its bench and corner (for example converter at ss_cold). The
-corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V,
-85 C), with the passives at their matching extremes. Mismatch runs use the kit's mismatch models with
+a clean clone at commit 6c8efce, 8 cores). A run is named by its bench and corner (for example
+converter at ss_cold). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
+85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching extremes. Mismatch runs use the kit's mismatch models with
 fixed seeds.
 
 Pins
@@ -381,7 +381,8 @@ Plots
 -----
 
 The plots are made by ``make plots`` from the model runs of the last ``signoff run`` (generator
-slical/plots.py), and the layout by ``make layout-plot`` (slical/layout_plot.py).
+slical/plots.py), here those of the CI run at commit 6c8efce, and the layout by ``make layout-plot``
+(slical/layout_plot.py).
 
 .. figure:: figures/dnl_inl.png
 

@@ -505,3 +505,33 @@ the reset residue after a full-scale step needed the 17 µm capacitor (see the c
 The bench loads vg with the eleven sampling switches of one cdac side and the vg wiring of the
 extracted cdac typed in (14.05 fF to vin and the sampled plates, 18.26 fF to fixed nodes), which
 must follow any redrawing of the cdac's switch row.
+
+Background results on the schematics
+------------------------------------
+``make converter`` on a fresh clone (tt, schematics, no wiring) gave background results 4 and
+3/32 LSB above the power-up ones: the offset 513 against 509 and bit 9 513 against 510, over the
+background_results row of 2. On the extracted blocks the two are equal at every corner and seed of
+the CI run. Two runs of the same schematic deck by hand looked for the cause. With the power-up
+moved 1 µs later the power-up results stayed 509 and 510 (offset 512 and bit 9 513 in the
+background), so the supplies and bias still settling at power-up are not the cause. With the top
+plates' common mode printed beside their difference at every decision, the power-up and
+background offset slots present the comparator with the same input: the difference within 0.1 µV
+and the common mode within 1 µV, at the sampling edge and at the search's first decision. There the
+input is 7 µV, and the two slots resolve it in opposite directions, so the two searches start at
+-13.3 and +13.3 mV and approach from opposite sides, ending at residues of -0.148 and +0.059 mV.
+In a noiseless transient only the comparator's state before the slot can make that difference, so
+its threshold on the schematic depends on its history by about 0.2 mV, less than its noise
+(0.22 mV rms at tt). The comparator's memory was not measured by a bench of its own. The row
+stands on the extracted blocks, which are what the converter is built from; the model's
+comparator noise is what the background average is sized against.
+
+CI time on two cores
+--------------------
+The CI run at commit 6c8efce took 1670 s on 8 cores. Run again on the same commit under
+``taskset -c 0,1`` (signoff sizes its pool from the cores it may use), it took 5985 s, inside the
+120 minutes of a 2-core machine by 20 minutes. To win some of that back, the device-stress deck,
+which keeps a 20 ps step limit over its 375 ns, was run by hand at 50 and 100 ps on the CI run's
+own tt and ff_hot decks. The largest figure moved by at most 1.2 mV (1.4861 against 1.4849 V at tt,
+1.5839 against 1.5837 V at ff_hot), but single cal DAC devices, whose nodes ring while the trees
+switch, moved by up to 56 mV at 50 ps and 58 mV at 100 ps. A step that loses a device's peak by
+that much could hide one that approaches the rating, so the bench keeps 20 ps.

@@ -133,12 +133,12 @@ wiring to vssa (p9 about 0.48 pF), which set the sizes of the sampling switches 
 
 ## Results
 
-The figures below come from the `signoff run signoff/slical.toml` of a CI run (`bash .ci/run` on a
-clean clone with an empty HOME), which runs each bench at the four locked corners and the mismatch
-rows at tt. Every analog block is simulated from its extracted layout (capacitance only); the top
-level wires the four extractions. The converter runs from power-up with the sequencer's RTL in
-d_cosim. The model takes the same extracted blocks through its block simulations. The run is named
-below the tables; doc/datasheet.rst gives every figure with its view and run.
+The figures below come from the `signoff run signoff/slical.toml` of the CI run at commit 6c8efce
+(`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which runs each bench at the four
+locked corners and the mismatch rows at tt. Every analog block is simulated from its extracted
+layout (capacitance only); the top level wires the four extractions. The converter runs from
+power-up with the sequencer's RTL in d_cosim. The model takes the same extracted blocks through its
+block simulations. doc/datasheet.rst gives every figure with its view and run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -233,9 +233,11 @@ The input at -0.83 V lies near the transition between codes 86 and 87, so the mo
 transistors can part there by one code. The comparator comes first in slical and in its benches, so
 the model's comparator has the converter's own offset at a seed. The converter's background offset
 slot follows code 962 and bit 9's follows code 87, and both gave exactly their power-up results at
-every corner and seed. The rows other than the specification's are the project's own, taken from
-the budgets of the architecture. The sampling bench also prints the top plates' range, which no row
-bounds.
+every corner and seed. On the schematics (`make converter`, tt) they come out 4 and 3/32 LSB above
+the power-up results, because there the comparator resolves a 7 µV input differently after a
+conversion than in the power-up sequence (see the design notes). The rows other than the
+specification's are the project's own, taken from the budgets of the architecture. The sampling
+bench also prints the top plates' range, which no row bounds.
 
 The comparator noise is an estimate from .noise. The preamplifier's noise is integrated over its
 band and referred to the input, and the latch adds an allowance of 1 mV rms at its inputs divided
@@ -361,9 +363,9 @@ ss, -40 C, 1.08 V with fast passives, and one before bs's driver was widened put
 
 ### Run time
 
-In the CI run the converter deck, the longest run, took 9.2 CPU minutes at tt, 9.1 at ss_cold, 8.3
-at ss_hot and 9.6 at ff_hot with every block extracted and its two background slots (one thread
-each, eight runs side by side), 9.3 to 9.5 at the three seeds, and the known-answer run 5.9. Each
+In the CI run the converter deck, the longest run, took 9.4 CPU minutes at tt, 9.5 at ss_cold, 8.5
+at ss_hot and 9.8 at ff_hot with every block extracted and its two background slots (one thread
+each, eight runs side by side), 9.0 to 9.7 at the three seeds, and the known-answer run 5.7. Each
 model run adds 30 to 45 s of block simulations. `make step-check` compares the converter deck's
 settings (xtrtol=7 and a 1 ns step) with the slow ones; see the design notes, which also give the
 step limits of the sampling and reset benches.
@@ -396,10 +398,16 @@ not judge. Today it is empty: every row is met and every part of the plan is bui
 | `make unit-check` | the unit capacitor and tile through the kit's DRC and LVS |
 | `make array-check` | the capacitor array alone through the kit's DRC and LVS |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) has not yet been timed with the
-model-noise repair. Before it, CI ended SIGNOFF PASS for cdac and for slical in 1671 s of wall time
-and 157 CPU minutes, 618 s of it in the three planted faults; the planted cal DAC fault then reran
-the 40-seed dnl_yield row and now aims at a model row at the four corners.
+CI (`bash .ci/run` on a clean clone with an empty HOME) at commit 6c8efce ended SIGNOFF PASS on all
+five configurations in 1670 s of wall time on 8 cores and 191 CPU minutes. The same commit, run
+again under `taskset -c 0,1` so that signoff and every tool saw two cores, ended SIGNOFF PASS in
+5985 s (99.8 minutes) and 196 CPU minutes. That is inside a 2-core machine's 120 minutes, but with
+20 minutes to spare rather than well inside. slical's rows took 1390 s on 8 cores (5440 s on 2)
+and its three planted faults 74 s (142 s). Of the CPU time, the eight converter decks (four corners,
+three seeds and the known answer) take 71 minutes, the device-stress deck about 21 at four corners
+(5.3 at tt run alone; it keeps a 20 ps step, see the design notes), the sequencer's flow 11.5, and
+the block benches at four corners, the model benches with their block simulations at every corner
+and at 40 seeds, the four block configurations and the faults the rest.
 
 ## Documents
 
