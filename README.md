@@ -356,7 +356,8 @@ writes build/crossings/table.md.
 | background_results (converter) | ≤ 2/32 LSB | 0 | 0 | 0 | 0 |
 | model_agreement (converter) | ≤ 1 LSB | 0 | 1 | 1 | 0 |
 
-Every figure met its row there (`make crossings` at commit db1aff2, every block extracted). An
+Every figure met its row there (`make crossings` at commit db1aff2, every block extracted, and the
+same figures from its 32 runs again at commit f7ef4ad in 1518 s and 98 CPU minutes on 8 cores). An
 earlier run, before the bootstrap capacitor grew to 17 µm, left the reset residue at 0.066 LSB at
 ss, -40 C, 1.08 V with fast passives, and one before bs's driver was widened put device_stress at
 1.648 V at ff, 85 C, 1.32 V with slow passives (see the design notes).
@@ -365,8 +366,9 @@ ss, -40 C, 1.08 V with fast passives, and one before bs's driver was widened put
 
 In the CI run the converter deck, the longest run, took 9.4 CPU minutes at tt, 9.5 at ss_cold, 8.5
 at ss_hot and 9.8 at ff_hot with every block extracted and its two background slots (one thread
-each, eight runs side by side), 9.0 to 9.7 at the three seeds, and the known-answer run 5.7. Each
-model run adds 30 to 45 s of block simulations. `make step-check` compares the converter deck's
+each, eight runs side by side), 9.0 to 9.7 at the three seeds, and the known-answer run 5.7 (CI at
+6c8efce). The later CI run at f7ef4ad, on the same deck, took 11.2 to 13.2 and 6.8. Each model run
+adds 30 to 45 s of block simulations. `make step-check` compares the converter deck's
 settings (xtrtol=7 and a 1 ns step) with the slow ones; see the design notes, which also give the
 step limits of the sampling and reset benches.
 
@@ -408,6 +410,13 @@ three seeds and the known answer) take 71 minutes, the device-stress deck about 
 (5.3 at tt run alone; it keeps a 20 ps step, see the design notes), the sequencer's flow 11.5, and
 the block benches at four corners, the model benches with their block simulations at every corner
 and at 40 seeds, the four block configurations and the faults the rest.
+
+CI ran once more at commit f7ef4ad, which changed only documents: SIGNOFF PASS on all five
+configurations with the same figures, but in 1950 s and 228 CPU minutes on 8 cores. The same
+converter deck took 11.2 to 13.2 CPU minutes a run there against 8.5 to 9.8 at 6c8efce, so the
+machine ran about a third slower, and CI went 2.5 minutes over 30 minutes. At that speed two cores
+would need about 114 minutes for the CPU time alone, so on a slow 2-core machine CI is at the edge
+of its 120 minutes; its CPU time has to come down before the next block is added.
 
 ## Documents
 
