@@ -24,8 +24,8 @@ Every figure below says which view made it:
 All runs are ``signoff run`` on the configurations in signoff/ from one CI run (``bash .ci/run`` on
 a clean clone at commit 6c8efce, 8 cores). A run is named by its bench and corner (for example
 converter at ss_cold). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
-85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching extremes. Mismatch runs use the kit's mismatch models with
-fixed seeds.
+85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching extremes. Mismatch runs use
+the kit's mismatch models with fixed seeds.
 
 Pins
 ----

@@ -521,9 +521,10 @@ input is 7 µV, and the two slots resolve it in opposite directions, so the two 
 -13.3 and +13.3 mV and approach from opposite sides, ending at residues of -0.148 and +0.059 mV.
 In a noiseless transient only the comparator's state before the slot can make that difference, so
 its threshold on the schematic depends on its history by about 0.2 mV, less than its noise
-(0.22 mV rms at tt). The comparator's memory was not measured by a bench of its own. The row
-stands on the extracted blocks, which are what the converter is built from; the model's
-comparator noise is what the background average is sized against.
+(0.22 mV rms, comparator_noise at tt on the extracted comparator in the CI run). The comparator's
+memory was not measured by a bench of its own. Nothing was changed: the row is judged on the
+extracted blocks, which are what the converter is built from, and there both results are equal;
+the model's comparator noise is what the background average is sized against.
 
 CI time on two cores
 --------------------
@@ -531,7 +532,7 @@ The CI run at commit 6c8efce took 1670 s on 8 cores. Run again on the same commi
 ``taskset -c 0,1`` (signoff sizes its pool from the cores it may use), it took 5985 s, inside the
 120 minutes of a 2-core machine by 20 minutes. To win some of that back, the device-stress deck,
 which keeps a 20 ps step limit over its 375 ns, was run by hand at 50 and 100 ps on the CI run's
-own tt and ff_hot decks. The largest figure moved by at most 1.2 mV (1.4861 against 1.4849 V at tt,
+own tt and ff_hot decks (every block extracted). The largest figure moved by at most 1.2 mV (1.4861 against 1.4849 V at tt,
 1.5839 against 1.5837 V at ff_hot), but single cal DAC devices, whose nodes ring while the trees
 switch, moved by up to 56 mV at 50 ps and 58 mV at 100 ps. A step that loses a device's peak by
 that much could hide one that approaches the rating, so the bench keeps 20 ps.

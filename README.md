@@ -357,8 +357,8 @@ writes build/crossings/table.md.
 | model_agreement (converter) | ≤ 1 LSB | 0 | 1 | 1 | 0 |
 
 Every figure met its row there (`make crossings` at commit db1aff2, every block extracted, and the
-same figures from its 32 runs again at commit f7ef4ad in 1518 s and 98 CPU minutes on 8 cores). An
-earlier run, before the bootstrap capacitor grew to 17 µm, left the reset residue at 0.066 LSB at
+same figures from its 32 runs again at commit f7ef4ad in 1518 s and 98 CPU minutes on 8 cores).
+An earlier run, before the bootstrap capacitor grew to 17 µm, left the reset residue at 0.066 LSB at
 ss, -40 C, 1.08 V with fast passives, and one before bs's driver was widened put device_stress at
 1.648 V at ff, 85 C, 1.32 V with slow passives (see the design notes).
 
@@ -407,7 +407,7 @@ again under `taskset -c 0,1` so that signoff and every tool saw two cores, ended
 20 minutes to spare rather than well inside. slical's rows took 1390 s on 8 cores (5440 s on 2)
 and its three planted faults 74 s (142 s). Of the CPU time, the eight converter decks (four corners,
 three seeds and the known answer) take 71 minutes, the device-stress deck about 21 at four corners
-(5.3 at tt run alone; it keeps a 20 ps step, see the design notes), the sequencer's flow 11.5, and
+(an estimate: 5.3 at tt run alone, times four; it keeps a 20 ps step, see the design notes), the sequencer's flow 11.5, and
 the block benches at four corners, the model benches with their block simulations at every corner
 and at 40 seeds, the four block configurations and the faults the rest.
 
@@ -416,7 +416,9 @@ configurations with the same figures, but in 1950 s and 228 CPU minutes on 8 cor
 converter deck took 11.2 to 13.2 CPU minutes a run there against 8.5 to 9.8 at 6c8efce, so the
 machine ran about a third slower, and CI went 2.5 minutes over 30 minutes. At that speed two cores
 would need about 114 minutes for the CPU time alone, so on a slow 2-core machine CI is at the edge
-of its 120 minutes; its CPU time has to come down before the next block is added.
+of its 120 minutes; its CPU time has to come down before the next block is added. The last CI run,
+at commit 6541afc (the README changed only), ended SIGNOFF PASS on all five configurations with the
+same figures in 1628 s and 189 CPU minutes on 8 cores.
 
 ## Documents
 
