@@ -9,9 +9,12 @@ of a capacitor-array SAR (Lee, *Self-Calibration Techniques for Successive Appro
 Analog-to-Digital Converters*, sections 3.6 and 6.1). The unit capacitor is 1.2 µm (about 2.35 fF).
 At the kit's matching this array already meets the DNL limit uncalibrated. The calibration takes
 out the strays of the drawn array, but a single measurement at power-up also stores about 2/32 LSB
-of comparator noise in each term: over 40 seeds at 1.08 V the model, with its noise working, gives a
-DNL of 0.17 LSB mean and 0.38 LSB worst after calibration, against 0.26 and 0.55 LSB uncalibrated
-(see doc/datasheet.rst).
+of comparator noise in each term, so at this unit size the power-up calibration alone does not
+improve the DNL: over 40 seeds at 1.08 V the model gives 0.197 LSB mean and 0.422 LSB worst after
+the power-up calibration, against 0.179 and 0.438 LSB uncalibrated. 32 background rounds, with
+bg_req held high after cal_done, bring it to 0.084 LSB mean and 0.141 LSB worst (model_yield, tt at
+1.08 V, seeds 1 to 40, in the CI run at commit 6c8efce; the datasheet, section *What the calibration
+buys*).
 
 ```
  INP ─┬─[bootstrap P]─ vgp ─┐                      ┌──────────────┐
