@@ -12,9 +12,9 @@ out the strays of the drawn array, but a single measurement at power-up also sto
 of comparator noise in each term, so at this unit size the power-up calibration alone does not
 improve the DNL: over 40 seeds at 1.08 V the model gives 0.197 LSB mean and 0.422 LSB worst after
 the power-up calibration, against 0.179 and 0.438 LSB uncalibrated. 32 background rounds, with
-bg_req held high after cal_done, bring it to 0.084 LSB mean and 0.141 LSB worst (model_yield, tt at
-1.08 V, seeds 1 to 40, in the CI run at commit 6c8efce; the datasheet, section *What the calibration
-buys*).
+bg_req held high for 96 µs after cal_done, bring it to 0.084 LSB mean and 0.141 LSB worst
+(model_yield, tt at 1.08 V, seeds 1 to 40, in the CI run at commit 6c8efce; the datasheet, section
+*What the calibration buys*).
 
 ```
  INP ─┬─[bootstrap P]─ vgp ─┐                      ┌──────────────┐
@@ -382,7 +382,9 @@ under `$FLOW_HOME`, Magic, KLayout with the kit's decks, the IHP SG13G2 kit unde
 Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that all that failed is
 listed in signoff/pending. That file also lists the project's own open items, which signoff does
-not judge. Today it is empty: every row is met and every part of the plan is built.
+not judge. Every row of the specification is met; the file lists the parts of the plan that are not
+built yet (the logic's power and area, device_stress's added kicks, the drawn core, the macro and its
+abstract) and CI's CPU time, which is above its budget.
 
 | command | what it does |
 |---|---|
